@@ -131,7 +131,11 @@ class Canvas:
         self.via1(x, y)
         self.via2(x, track)
         low, high = sorted((y, track))
-        half = r.metal2_width / 2
+        low -= r.via1_size / 2 + r.via1_metal2_endcap
+        high += r.via1_size / 2 + r.via1_metal2_endcap
+        # a stacked pair leaves too small a Metal2 island for M2.d, so it is widened
+        half = max(r.metal2_width / 2, r.metal2_area / (high - low) / 2)
+        half = math.ceil(half / r.grid - 1e-9) * r.grid
         self.box("Metal2", x - half, low, x + half, high)
         self.pin(net, "Metal3", 0, track - r.metal3_width / 2, self.width, track + r.metal3_width / 2)
 
