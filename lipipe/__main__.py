@@ -1,10 +1,14 @@
-"""Command line: python -m lipipe gds OUTDIR [CELL ...]"""
+"""Command line: python -m lipipe gds|lef|verilog ..."""
 
 import argparse
 import pathlib
 import sys
 
 from lipipe import cells
+from lipipe.lef import LefError, write_lef
+from lipipe.verilog import write_verilog
+
+SCHEMATICS = pathlib.Path(__file__).resolve().parent.parent / "cells"
 
 
 def write_gds(outdir, names):
@@ -15,20 +19,41 @@ def write_gds(outdir, names):
         print(f"wrote {outdir / name}.gds")
 
 
+def write_lefs(gdsdir, outdir, names, schematics):
+    for name in names:
+        path = write_lef(gdsdir / f"{name}.gds", schematics / f"{name}.cdl", name, outdir / f"{name}.lef")
+        print(f"wrote {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lipipe")
     sub = parser.add_subparsers(dest="command", required=True)
     gds = sub.add_parser("gds", help="write each cell's layout")
     gds.add_argument("outdir", type=pathlib.Path)
     gds.add_argument("cells", nargs="*")
+    lef = sub.add_parser("lef", help="write each cell's LEF abstract from its GDS")
+    lef.add_argument("gdsdir", type=pathlib.Path)
+    lef.add_argument("outdir", type=pathlib.Path)
+    lef.add_argument("cells", nargs="*")
+    lef.add_argument("--schematics", type=pathlib.Path, default=SCHEMATICS,
+                     help="folder of the CDL schematics (default: the repository's cells/)")
+    verilog = sub.add_parser("verilog", help="write the behavioural Verilog models")
+    verilog.add_argument("outdir", type=pathlib.Path)
     args = parser.parse_args(argv)
 
-    names = args.cells or sorted(cells.CELLS)
     try:
         if args.command == "gds":
-            write_gds(args.outdir, names)
+            write_gds(args.outdir, args.cells or sorted(cells.CELLS))
+        elif args.command == "lef":
+            write_lefs(args.gdsdir, args.outdir, args.cells or sorted(cells.CELLS), args.schematics)
+        elif args.command == "verilog":
+            for path in write_verilog(args.outdir):
+                print(f"wrote {path}")
     except KeyError as error:
         print(f"lipipe: {error.args[0]}", file=sys.stderr)
+        return 2
+    except (LefError, OSError) as error:
+        print(f"lipipe: {error}", file=sys.stderr)
         return 2
     return 0
 

@@ -1,0 +1,152 @@
+Design review
+=============
+
+The lipipe plan was read against its requirements, and each finding led to a fix in the plan, or a stated reason
+for none, and to a test in the project. This page keeps one row for each finding, numbered as in *Design
+review of the architecture*, section Findings, and one row for each case of the second review. A step number refers to
+*lipipe architecture*, section Build order, and names the part that brings the covering test.
+
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or why there is none
+     - Covered by
+   * - R1
+     - The keeper hold bench held the Domino inputs at 0 V with the clock stopped high. At ``ss`` the off precharge
+       PMOS leaks about as much as the pull-down network, so without a keeper NOD was still 0.84 to 1.07 V after
+       1 us and the keeper-removed fault would have passed.
+     - Serious
+     - The bench holds all four inputs at a DC noise level of 0.2 V. Without the keeper X then crosses 10% of VDD
+       after about 115 ns at ``ss``.
+     - The ``keeper_hold`` row at ``tt`` and ``ss`` on the extracted OR4, and the keeper-removed fault. Both come
+       with step 3.
+   * - R2
+     - The planned CI steps added up to exactly 60 minutes on 2 cores. A full sweep of about 300 chain runs takes
+       about 31 minutes on 2 cores, and as spec rows the chain and sweep benches would have run a second time inside
+       ``signoff run``.
+     - Serious
+     - The sweeps are the ``make sweep`` study, and a test ties its report to the current sources. Only the chain,
+       pulse and hold benches run in CI, once, inside ``signoff run``. The budget is planned at 45 minutes with a
+       line for each DRC layout.
+     - ``.ci/run`` prints the time of every step. A CI run timed on 2 cores is recorded in ``doc/ci_timing.rst``
+       with the run that made it.
+   * - R3
+     - The two chain faults patched the block netlist while the bench simulated the extraction of the routed GDS.
+       Each fault would have to route again (about 18 minutes for both), or its patch would never reach the
+       simulation.
+     - Serious
+     - Our script writes the chain netlist from the block's structural netlist and the routed block's SPEF, with
+       each instance bound to its extracted cell. A fault patches the structural netlist, and its build writes the
+       chain netlist again in seconds. Case 2 of the second review changes where that script starts.
+     - ``signoff run --only faults`` turns ``doe_chain_400mhz`` into a fail for both chain faults, and its time is
+       recorded. Comes with step 4.
+   * - R4
+     - The platform's ``make_tracks.tcl`` puts Metal3 at a 0.48 um pitch while the kit's technology LEF has
+       0.42 um. Because 3.78 um is no multiple of 0.48 um, the fixed VBN and VBP pins would be on the router's grid
+       in only one row of eight.
+     - Moderate
+     - The block has its own track file with Metal3 at 0.42 um and a core origin on that grid, so the bias tracks
+       are on grid in every row and flip.
+     - The detailed-route log of the first routed block shows no off-grid access on VBN and VBP, and ``[routed]``
+       DRC is clean. Comes with the first routed block (step 4).
+   * - R5
+     - At 50% DTC the Domino chain may work at no rate at all, so sweep points at 80% of its own highest rate were
+       undefined.
+     - Moderate
+     - Both chains run at the DOE chain's points. A search that cannot run fails loudly, and an empty window has
+       width 0 and is printed as empty.
+     - A test feeds the sweep an empty rate result and expects a failure. Comes with the sweeps (step 6).
+   * - R6
+     - The exit latch closes when CLKD falls, and the last stage's Y falls one NAND and one inverter after the same
+       edge, 68 ps at ``tt`` and 102 ps at ``ss`` into 4 fF in a first estimate. The kit latch's hold on its closing
+       edge ranges from about -0.04 to 0.23 ns, so the latch could capture the precharge.
+     - Moderate
+     - The exit latch's closing path from CLKD has at most one gate. Its hold after CLKD falls, plus a margin, must
+       be shorter than the last stage's CLKD-to-Y fall delay at both corners.
+     - The exit latch's Liberty hold compared with the DOE CLKD-to-Y fall arc, and the chain bench with the exit
+       latch in place. Comes with the latches (step 5), and case 1 of the second review adds to it.
+   * - R7
+     - With ``legal`` tying CLK to CLKD, the logic check visits only the states of a bypassed delay cell and never
+       the hold phase (CLK low, CLKD high) that the chain and the exit latch rely on.
+     - Moderate
+     - The DOE gates use ``vectors`` that step CLK and CLKD through evaluation, hold and precharge.
+     - The logic check with those vectors, and a deliberate bug patch on the Verilog hold behaviour that the check
+       must catch. Comes with the DOE gates (step 2).
+   * - R8
+     - The fast corner leaks about 45 times more than the slow one at 125 C, so a keeper sized at ``ss`` is not
+       sized at the leakage worst case.
+     - Minor
+     - No fix. The locked corners are ``tt`` and ``ss``, so the noise stress of R1 sizes the keeper instead.
+     - The ``keeper_hold`` row of R1, and a line in each datasheet saying that the fast corner was not simulated.
+       The datasheets come with step 6.
+
+
+Second review
+-------------
+
+The second review came as a project issue with three cases, found by reading the plan. None of the parts it names
+(the latches, the chain netlist script and the DOE Liberty views) is built yet, so nothing was simulated for it. Each
+case was judged against *lipipe architecture*, sections Entry and exit, Demonstrator and Sign-off, and all three hold.
+The rule column is what the part must meet when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 22 29 24
+
+   * - Case
+     - Failing case
+     - Holds
+     - Rule for the part
+     - Covered by
+   * - 1
+     - No row checks the exit latch's Q, so a latch that captures the precharge passes sign-off. For example, a
+       latch at ``ss`` that needs 100 ps of hold after CLKD falls, behind a Y that falls 80 ps after CLKD, loses
+       every 1 at Q while the chain reports no bit error.
+     - Yes. The chain rows count bits at the last DOE stage's Y (Demonstrator), and the Exit hold and Exit window
+       conditions of section Two-phase timing have no row. ``signoff`` checks the latch's hold against its own
+       transistors and not against the DOE arc, and R6 makes that comparison at ``ss`` only.
+     - When the latches join the block, the chain bench samples the exit latch's Q once per cycle while the latch
+       is closed, at ``tt`` and ``ss``, and Q must carry the input pattern with no bit error. The exit latch's hold
+       after CLKD falls, plus a margin, must be shorter than the last stage's CLKD-to-Y fall delay, and ΔCLK must
+       exceed the latch's minimum pulse width by a margin, both at ``tt`` and ``ss``.
+     - Three spec rows in our own configuration bound Q's bit errors, the exit hold margin and the exit window
+       margin at both corners. They go there because the locked limits cannot change. Comes with the latches
+       (step 5).
+   * - 2
+     - The chain netlist is built from ``block/chains.v``, so cells added by place and route (clock tree buffers,
+       buffers on high-fanout nets such as VBN) are never simulated.
+     - Yes. Nothing in the plan stops clock tree synthesis or repair from adding cells, and a buffer on VBN would
+       also pass ``[routed]``, which judges the GDS against the routed block's own database.
+     - The chain netlist holds exactly the instances and nets of the routed block. It is built from the routed
+       Verilog that was written with the SPEF, every instance is bound to its extracted netlist (kit cells too), and
+       the build stops on any instance or net without a partner. A chain fault makes its connection change on that
+       netlist, and the build stops if an instance or net it names is missing. VBN and VBP are marked in the flow
+       so that no step buffers them, and the build stops if either reaches a cell other than ``lipipe_bias`` and
+       ``lipipe_cdly``.
+     - Tests with inputs in ``tests/cases/`` that must fail: a routed netlist with a buffer on VBN, a SPEF net that
+       the netlist lacks, and a fault that names a missing instance. Then both chain faults in
+       ``signoff run --only faults`` on the routed netlist. Comes with step 4.
+   * - 3
+     - Meeting the entry latch's setup does not protect the first DOE stage from a late falling input. At ``ss``,
+       with a setup of 80 ps, a D-to-Q fall of 200 ps and a t_dis of 100 ps, Q falls 120 ps after CLK rises, when
+       NOD has already discharged.
+     - Yes. Section Entry and exit asks for an input that is stable or rising during evaluation, but the entry
+       latch stays transparent until CLK rises, so data that meets its setup can still move Q one D-to-Q delay
+       into evaluation.
+       ``signoff`` judges the latch's setup for capture only, and simulates no constraint of the DOE gates because
+       they use ``vectors``.
+     - A DOE input may rise during evaluation but must not fall after CLK rises. Each DOE Liberty view carries a
+       setup constraint for a falling input against the rise of CLK, at both corners. Data must therefore reach
+       the entry latch's D at least its D-to-Q fall delay plus that setup before CLK rises, which is earlier than
+       the latch's own setup.
+     - Step 2 characterises the constraint, with our own bench showing a right Y for an input that falls at the
+       setup time and a wrong Y for one that falls well after it. Step 5 checks the entry latch's D-to-Q fall path
+       against it at ``tt`` and ``ss``.

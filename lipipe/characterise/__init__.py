@@ -1,0 +1,1 @@
+# ngspice runs, their figures and the hand estimates they are compared with

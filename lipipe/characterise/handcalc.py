@@ -1,0 +1,270 @@
+"""Hand estimate of the first starved stage of lipipe_cdly, t = C·ΔV/I, to set beside ngspice.
+
+A rising CLK discharges net S1 through MN1 and the NMOS starver, which copies the bias reference
+1:1, so I is half of lipipe_bias's supply current (its two branches carry the reference and its
+copy) and ΔV is VDD/2. C is the restoring inverter's gates at the model's oxide capacitance per
+area, the gate-drain overlap of MN1 and MP1 counted twice because CLK moves against S1, their drain
+junctions at zero bias, and the wiring of S1 read from the extracted netlist.
+"""
+
+import ast
+import operator
+import pathlib
+import re
+from dataclasses import dataclass
+
+from lipipe import kit
+
+EPSILON_0 = 8.8541878128e-12
+
+SCHEMATIC = pathlib.Path(__file__).resolve().parents[2] / "cells" / "lipipe_cdly.cdl"
+CELL = "lipipe_cdly"
+NET = "S1"
+
+MODEL_CARDS = "sg13g2_moslv_parm.lib"
+DEVICE_SUBCIRCUITS = "sg13g2_moslv_mod.lib"
+CORNER_LIBRARY = "cornerMOSlv.lib"
+CARDS = {"sg13_lv_nmos": "sg13g2_lv_nmos_psp", "sg13_lv_pmos": "sg13g2_lv_pmos_psp"}
+
+# pass band of estimate over simulation, wide enough for a hand model and narrow enough to catch a factor of 2
+BAND = (0.67, 1.5)
+
+
+class HandCalcError(RuntimeError):
+    pass
+
+
+# numbers and expressions
+
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?$", re.IGNORECASE)
+SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+         "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(text):
+    match = SPICE_NUMBER.match(text.strip())
+    if not match:
+        raise HandCalcError(f"not a SPICE number: {text!r}")
+    suffix = match.group(2).lower() if match.group(2) else None
+    return float(match.group(1)) * SCALE[suffix]
+
+
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+             ast.USub: operator.neg, ast.UAdd: operator.pos}
+
+
+def evaluate(expression, names):
+    """A model card's quoted arithmetic, with the corner's parameters and pre_layout as names."""
+
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id not in names:
+                raise HandCalcError(f"model expression {expression!r} names {node.id}, which is not set")
+            return names[node.id]
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.operand))
+        raise HandCalcError(f"model expression {expression!r} is more than arithmetic")
+
+    try:
+        tree = ast.parse(expression.strip().strip("'"), mode="eval")
+    except SyntaxError:
+        raise HandCalcError(f"model expression {expression!r} does not parse") from None
+    return walk(tree)
+
+
+# kit models
+
+def corner_parameters(corner):
+    """The .param lines of one section (mos_tt, mos_ss) of the kit's MOS corner library."""
+    text = (kit.models_dir() / CORNER_LIBRARY).read_text()
+    section = re.search(rf"^\.LIB\s+mos_{corner}\s*$(.*?)^\.ENDL\s+mos_{corner}\s*$", text,
+                        re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not section:
+        raise HandCalcError(f"{CORNER_LIBRARY} has no section mos_{corner}")
+    parameters = {}
+    for name, value in re.findall(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)", section.group(1), re.MULTILINE):
+        parameters[name] = spice_number(value)
+    return parameters
+
+
+def model_card(device, corner="tt", pre_layout=1):
+    """Evaluated parameters of the PSP card behind one of the kit's MOS subcircuits."""
+    name = CARDS.get(device)
+    if name is None:
+        raise HandCalcError(f"no model card known for {device}")
+    text = (kit.models_dir() / MODEL_CARDS).read_text()
+    match = re.search(rf"^\.model\s+{name}\s+\S+.*?\n((?:\+.*\n)+)", text, re.MULTILINE)
+    if not match:
+        raise HandCalcError(f"{MODEL_CARDS} has no card {name}")
+
+    names = dict(corner_parameters(corner), pre_layout=float(pre_layout))
+    raw = dict(re.findall(r"(\w+)\s*=\s*('[^']*'|\S+)", match.group(1)))
+    card = {}
+    for key in ("toxo", "toxovo", "epsroxo", "lov", "cjorbot", "cjorsti", "cjorgat"):
+        if key not in raw:
+            raise HandCalcError(f"card {name} has no {key}")
+        card[key] = evaluate(raw[key], names)
+    return card
+
+
+def source_drain_extension(device):
+    """z1 of the kit's subcircuit, from which it sizes AD and PD when the netlist gives none."""
+    text = (kit.models_dir() / DEVICE_SUBCIRCUITS).read_text()
+    match = re.search(rf"^\.subckt\s+{device}\b.*?\n((?:\+.*\n)+)", text, re.MULTILINE | re.IGNORECASE)
+    found = match and re.search(r"\bz1\s*=\s*(\S+)", match.group(1))
+    if not found:
+        raise HandCalcError(f"{DEVICE_SUBCIRCUITS} gives no z1 for {device}")
+    return spice_number(found.group(1))
+
+
+# netlists
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    model: str
+    width: float  # times m
+    length: float
+
+
+def subcircuit_lines(path, cell):
+    """Lines of one .subckt, continuation lines joined."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise HandCalcError(f"no netlist at {path}")
+    lines = []
+    for raw in path.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+
+    body, inside = [], False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = True
+        elif keyword == ".ends" and inside:
+            return body
+        elif inside and not keyword.startswith("*"):
+            body.append(words)
+    raise HandCalcError(f"{path} has no complete subcircuit {cell}")
+
+
+def schematic_devices(path=SCHEMATIC, cell=CELL):
+    devices = []
+    for words in subcircuit_lines(path, cell):
+        if not words[0].upper().startswith("M"):
+            continue
+        sizes = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        if "w" not in sizes or "l" not in sizes:
+            raise HandCalcError(f"{path}: device {words[0]} has no w or l")
+        multiplier = spice_number(sizes.get("m", "1"))
+        devices.append(Device(words[0], words[1], words[2], words[3], words[5],
+                              multiplier * spice_number(sizes["w"]), spice_number(sizes["l"])))
+    if not devices:
+        raise HandCalcError(f"{path}: {cell} has no devices")
+    return devices
+
+
+def wiring_capacitance(netlist, net=NET, cell=CELL):
+    """Sum of the extracted capacitors on one net, coupling ones taken as if to ground."""
+    total, found = 0.0, False
+    for words in subcircuit_lines(netlist, cell):
+        if not words[0].upper().startswith("C"):
+            continue
+        if len(words) < 4:
+            raise HandCalcError(f"{netlist}: capacitor line {' '.join(words)!r} is short")
+        if net.lower() in (words[1].lower(), words[2].lower()):
+            total += spice_number(words[3])
+            found = True
+    if not found:
+        raise HandCalcError(f"{netlist}: no capacitor on net {net} of {cell}")
+    return total
+
+
+# capacitances, in farads
+
+def oxide_capacitance(card):
+    """Per square metre."""
+    return EPSILON_0 * card["epsroxo"] / card["toxo"]
+
+
+def overlap_capacitance(card, width):
+    return EPSILON_0 * card["epsroxo"] / card["toxovo"] * card["lov"] * width
+
+
+def junction_capacitance(card, width, extension):
+    """Drain junction at zero bias with the kit's default geometry, AD = W·z1 and PD = 2(W + z1).
+
+    PD includes the gate edge, which the card charges at its own rate (cjorgat), so the STI side is PD - W.
+    """
+    area = width * extension
+    perimeter = 2 * (width + extension)
+    return card["cjorbot"] * area + card["cjorsti"] * (perimeter - width) + card["cjorgat"] * width
+
+
+@dataclass(frozen=True)
+class NodeLoad:
+    gate: float
+    overlap: float
+    junction: float
+    wiring: float
+
+    @property
+    def total(self):
+        return self.gate + self.overlap + self.junction + self.wiring
+
+
+def node_load(corner="tt", wiring=0.0, pre_layout=1, net=NET, schematic=SCHEMATIC):
+    """Capacitance on a net of lipipe_cdly. Extracted devices carry pre_layout=0, which shortens the overlap."""
+    devices = schematic_devices(schematic)
+    gates = [device for device in devices if device.gate == net]
+    drains = [device for device in devices if net in (device.drain, device.source) and device.gate != net]
+    if not gates or not drains:
+        raise HandCalcError(f"{schematic}: net {net} has no gate load or no driver")
+
+    cards = {}
+    for device in gates + drains:
+        if device.model not in cards:
+            cards[device.model] = model_card(device.model, corner, pre_layout)
+
+    gate = sum(oxide_capacitance(cards[device.model]) * device.width * device.length for device in gates)
+    overlap = sum(2 * overlap_capacitance(cards[device.model], device.width) for device in drains)
+    junction = sum(junction_capacitance(cards[device.model], device.width, source_drain_extension(device.model))
+                   for device in drains)
+    return NodeLoad(gate, overlap, junction, wiring)
+
+
+# delay
+
+def stage_delay(load, supply_current, vdd):
+    """Seconds for the starver current to take the node from VDD to VDD/2."""
+    if supply_current <= 0:
+        raise HandCalcError(f"bias supply current must be positive, not {supply_current:g} A")
+    starver_current = supply_current / 2
+    return load.total * (vdd / 2) / starver_current
+
+
+def check_ratio(estimate, simulated, band=BAND):
+    """Ratio of estimate to simulation, which must lie inside the band."""
+    if estimate <= 0 or simulated <= 0:
+        raise HandCalcError(f"delays must be positive: estimate {estimate:g}, simulated {simulated:g}")
+    ratio = estimate / simulated
+    low, high = band
+    if not low <= ratio <= high:
+        raise HandCalcError(f"hand estimate {estimate:g} is {ratio:.2f} of the simulated {simulated:g}, "
+                            f"outside {low} to {high}")
+    return ratio

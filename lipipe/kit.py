@@ -1,0 +1,51 @@
+"""Paths into the IHP SG13G2 kit, which is read where it is installed and never copied."""
+
+import os
+import pathlib
+
+KIT_NAME = "ihp-sg13g2"
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def kit_root():
+    value = os.environ.get("PDK_ROOT")
+    if not value:
+        raise KitError(f"PDK_ROOT is not set. It must name the folder that holds {KIT_NAME}")
+    root = pathlib.Path(value) / KIT_NAME
+    if not root.is_dir():
+        raise KitError(f"PDK_ROOT is {value}, but there is no kit at {root}")
+    return root
+
+
+def kit_file(relative):
+    """A file of the kit, with an error that names it when it is missing."""
+    path = kit_root() / relative
+    if not path.is_file():
+        raise KitError(f"the kit has no {path}")
+    return path
+
+
+def stdcell_gds():
+    return kit_file("libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+
+
+def stdcell_lef():
+    return kit_file("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
+
+
+def stdcell_verilog():
+    return kit_file("libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v")
+
+
+def spiceinit():
+    return kit_file("libs.tech/ngspice/.spiceinit")
+
+
+def models_dir():
+    path = kit_root() / "libs.tech/ngspice/models"
+    if not (path / "cornerMOSlv.lib").is_file():
+        raise KitError(f"the kit has no MOS corner library in {path}")
+    return path

@@ -1,0 +1,4 @@
+* tiny without its PININFO line
+
+.SUBCKT tiny A VBN VDD VSS
+.ENDS

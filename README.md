@@ -1,0 +1,83 @@
+# lipipe
+
+lipipe is a cell library for nanopipelined logic in IHP SG13G2, built on the 1.2 V thin-oxide transistors. In a
+nanopipeline each clock phase drives one dynamic gate and no flip-flop sits between stages, so the clock period comes
+down to about two gate delays instead of a register's overhead. The gates follow the DOE form of the thesis
+'Development and evaluation of Nanopipeline-based logic architectures' (chapter 2 and section 3.3). A DOE gate is a
+footed dynamic stage whose dynamic node meets a delayed clock, CLKD, in a NAND that drives an inverter. Its output can
+only rise after CLKD rises and only fall after CLKD falls, so neighbouring stages of a two-phase chain still overlap
+at a 50% duty cycle. A Domino chain has no such overlap and stops after its second gate.
+
+## Getting started
+
+On a fresh machine, from the repository's root:
+
+```sh
+make
+make test
+```
+
+`make` creates a Python environment in `.venv`, installs lipipe with its pinned dependencies, and builds the layouts,
+LEF abstracts and extracted netlists under `build/`. `make test` runs the test suite and then the sign-off. CI runs
+the same two commands through `.ci/run`, which also installs missing tools from Debian and prints the time of every
+step.
+
+## Tools the project needs
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off, `signoff run signoff/lipipe.toml`, and the extracted netlists |
+| ngspice | every simulation, with the kit's models |
+| KLayout | the kit's DRC deck, and `klayout.db` for drawing the cells |
+| Magic and Netgen | extraction and LVS inside `signoff` |
+| IHP SG13G2 kit | models, DRC deck and the `sg13g2_stdcell` cells, read from `$PDK_ROOT/ihp-sg13g2` |
+| Python 3.11 or newer | the generators and the tests |
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in
+`signoff/pending` with its reason, and the list is printed on every run. Note that Debian 13 has no package for
+Magic, so `.ci/run` stops with a message on a machine that lacks it.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `lipipe/` | the Python package with the row template, drawing primitives, cell generators and view writers |
+| `cells/` | CDL schematics, written as source and never derived from the layout |
+| `lef/`, `lib/`, `verilog/` | committed views, each marked with the generator that wrote it |
+| `block/` | demonstrator netlist, flow configuration and constraints |
+| `benches/` | SPICE decks for the sign-off's own benches |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | datasheets, the design review table and results with the run that made them |
+| `tests/` | pytest suite, with `tests/cases/` for inputs we wrote, `tests/fixtures/` for files from elsewhere and `tests/faults/` for deliberate faults |
+
+Layouts are built into `build/gds/` and never committed. After a cell changes, `make views` rewrites the committed LEF
+in `lef/` and the Verilog in `verilog/`. The sign-off compares `lef/` with the LEF of a clean build, so a stale view
+fails.
+
+## What the generator stack could and could not express
+
+The generator stack we started from is PDKMaster, c4m-flexcell and c4m-pdk-ihpsg13g2. An earlier probe, made before
+the design was planned, found that c4m-flexcell's compactor does not fit the kit's row. On a canvas 3.78 um high with
+a 0.48 um grid its `inv_x1` and `nor4_x0` broke the kit's DRC (Gat.c, Cnt.j, CntB.*, pSD.i, M1.c1 and LU.a among
+others), and its NOR and NAND cells failed to build at all with a minimum width of 0.3 um. Its own 5.31 um row gave a
+`nor4_x0` that passed the kit's DRC, but that row does not abut `sg13g2_stdcell`.
+
+We then drew single devices with the layout factory of c4m-pdk-ihpsg13g2 and ran the kit's DRC deck on each. The run
+used PDKMaster 0.12.1, c4m-pdk-ihpsg13g2 0.1.3 and pdkmaster-io-klayout 0.1.8 for the GDS, and the deck ran in
+KLayout 0.30.8 without the density rules. There were three devices, `sg13g2_lv_nmos` with W = 0.74 um at L = 0.13 um
+and at L = 0.3 um, and `sg13g2_lv_pmos` with W = 1.12 um at L = 0.13 um, each drawn in four ways.
+
+| Drawn as | Rules broken |
+|---|---|
+| the factory's bare device (active, gate, implant and well) | LU.b on each NMOS, LU.a on the PMOS |
+| with source, drain and gate contacts from the factory | the same, and M1.d on the gate contact's Metal1 |
+| as above, with a substrate or well tap below | M1.d on the gate contact's Metal1 |
+| as above, with that Metal1 widened to 0.30 x 0.32 um | none |
+
+The latch-up rules ask for a tap within 20 um, which every row cell carries under its rails. M1.d is the 0.09 um²
+minimum area of Metal1, and the factory's default gate contact leaves a pad of 0.16 x 0.26 um. So the factory draws a
+correct transistor, and with a tap and a larger gate pad added by the caller all three devices passed.
+
+Since the compactor cannot draw our row and the single devices need the same taps and pads that our own drawing adds
+anyway, lipipe takes only the layer numbers and rule values from c4m-pdk-ihpsg13g2 (in `lipipe/rules.py`). The
+template, the devices, placement and wiring are drawn with `klayout.db`, so every shape in a cell comes from one place.
