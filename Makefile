@@ -36,9 +36,10 @@ views: lef verilog
 	cp build/verilog/*.v verilog/
 
 # checks
+# each half prints its wall time for the CI log
 test: gds lef verilog extract
-	$(PYTHON) -m pytest -q
-	signoff run -j $(JOBS) $(CONFIG)
+	@start=$$(date +%s); $(PYTHON) -m pytest -q && echo "pytest: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); signoff run -j $(JOBS) $(CONFIG) && echo "signoff run: $$(( $$(date +%s) - start )) s"
 
 clean:
 	rm -rf build
