@@ -36,7 +36,7 @@ Findings
      - The sweeps are the ``make sweep`` study, and a test ties its report to the current sources. Only the chain,
        pulse and hold benches run in CI, once, inside ``signoff run``. The budget is planned at 45 minutes with a
        line for each DRC layout.
-     - ``.ci/run`` prints the time of every step. A CI run timed on 2 cores is recorded in ``doc/ci_timing.rst``
+     - ``.ci/run`` prints the time of every step. A CI run timed on 2 cores is recorded in *CI time on two cores*
        with the run that made it.
    * - R3
      - The two chain faults patched the block netlist while the bench simulated the extraction of the routed GDS.
