@@ -86,15 +86,15 @@ bias cell has its own supply source, so its current is seen alone.
    * - Figure
      - ``tt``
      - ``ss``
-     - Spec row and bounds
+     - Spec row
    * - VBN (V)
      - 0.699
      - 0.645
-     - ``bias_vbn``, 0.55 to 0.78
+     - ``bias_vbn``
    * - VBP (V)
      - 0.246
      - 0.243
-     - ``bias_vbp``, 0.15 to 0.50
+     - ``bias_vbp``
    * - Supply current (µA)
      - 97.9
      - 50.9
