@@ -36,11 +36,11 @@ def place_row(x, lengths, end, step):
     return contacts, gates
 
 
-def via_offset(canvas):
-    """Distance from a bias track to its Via1 that gives the Metal2 between them its minimum area."""
+def via_height(canvas, net, strap_y):
+    """Height of a bias pin's Via1 on its diode column, with its Metal1 pad clear of the gate strap at strap_y."""
     r = canvas.rules
-    pad = r.via1_size + 2 * r.via1_metal2_endcap
-    return canvas.snap(r.metal2_area / r.metal2_width - pad + 2 * r.grid)
+    clear = strap_y + r.cont_size / 2 + r.metal1_space + r.via1_size / 2 + r.via1_metal1_enclosure
+    return canvas.snap(max(template.bias_track_y(net), clear))
 
 
 def column(canvas, x, rows, rail=None):
@@ -132,8 +132,7 @@ def build():
     canvas.metal1(vbp_x, PMOS_POLY_Y - contact_half, mpd_x, PMOS_POLY_Y + contact_half)
     canvas.metal1(mnd_x, NMOS_POLY_Y - contact_half, vbn_x, NMOS_POLY_Y + contact_half)
 
-    # bias pins, each Via1 above its track on the diode column
-    offset = via_offset(canvas)
-    canvas.bias_pin("VBN", vbn_x, template.bias_track_y("VBN") + offset)
-    canvas.bias_pin("VBP", vbp_x, template.bias_track_y("VBP") + offset)
+    # bias pins on the diode columns
+    canvas.bias_pin("VBN", vbn_x, via_height(canvas, "VBN", NMOS_POLY_Y))
+    canvas.bias_pin("VBP", vbp_x, via_height(canvas, "VBP", PMOS_POLY_Y))
     return canvas

@@ -55,9 +55,6 @@ def _switch_gate(canvas, x, pad_x, pad_y):
     """Gate over both rows with its poly pad, contact and a vertical Metal1 stub."""
     canvas.gate(x, SWITCH_L, NMOS[0], PMOS[1])
     canvas.poly_contact(pad_x, pad_y, metal_vertical=True)
-    lo = min(pad_x - 0.15, x)
-    hi = max(pad_x + 0.15, x + SWITCH_L)
-    canvas.box("GatPoly", lo, pad_y - 0.15, hi, pad_y + 0.15)
 
 
 def build():
