@@ -4,9 +4,20 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/lipipe.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all gds lef verilog extract views test clean
+SOURCES := $(shell find lipipe -name '*.py') pyproject.toml
+SCHEMATICS := $(wildcard cells/*.cdl)
 
-all: gds lef verilog extract
+# Each step leaves a stamp, so that make test and make block after make find
+# the views up to date and do not characterise or route again.
+GDS := build/gds/.done
+LEF := build/lef/.done
+EXTRACTED := build/extracted/.done
+LIB := build/lib/.done
+VERILOG := build/verilog/.done
+
+.PHONY: all gds lef lib verilog extract views block test clean
+
+all: gds lef extract lib verilog block
 
 # virtual environment
 $(PYTHON):
@@ -17,27 +28,56 @@ $(PYTHON):
 	touch $@
 
 # views
-gds: .venv/installed
+gds: $(GDS)
+lef: $(LEF)
+extract: $(EXTRACTED)
+lib: $(LIB)
+verilog: $(VERILOG)
+
+$(GDS): .venv/installed $(SOURCES)
 	$(PYTHON) -m lipipe gds build/gds
+	touch $@
 
-lef: gds
+$(LEF): $(GDS) $(SCHEMATICS)
 	$(PYTHON) -m lipipe lef build/gds build/lef
+	touch $@
 
-verilog: .venv/installed
-	$(PYTHON) -m lipipe verilog build/verilog
-
-extract: gds
+$(EXTRACTED): $(GDS) $(SCHEMATICS) $(CONFIG)
 	signoff extract -j $(JOBS) $(CONFIG)
+	touch $@
 
-# The committed LEF and Verilog are refreshed only here, so that the sign-off
-# can compare lef/ with what a clean build writes to build/lef.
-views: lef verilog
+# characterisation prints its own time for the CI log
+$(LIB): $(LEF) $(EXTRACTED) signoff/lipipe.limits.toml
+	@start=$$(date +%s); $(PYTHON) -m lipipe lib build/lib -j $(JOBS) && echo "characterisation: $$(( $$(date +%s) - start )) s"
+	touch $@
+
+$(VERILOG): $(LIB)
+	$(PYTHON) -m lipipe verilog build/verilog --lib build/lib
+	touch $@
+
+# The committed views are refreshed only here, so that the sign-off can
+# compare them with what a clean build writes under build/.
+views: $(LEF) $(LIB) $(VERILOG)
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+
+# placed and routed block
+# ORFS writes the results to build/block/results/ihp-sg13g2/cdly_line/base.
+BLOCK_CONFIG := block/config.mk
+BLOCK := build/block/.done
+
+block: $(BLOCK)
+
+$(BLOCK): $(GDS) $(wildcard block/*) $(wildcard lef/*.lef) $(wildcard lib/*.lib)
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME must point to OpenROAD-flow-scripts' flow folder"; exit 1; }
+	@start=$$(date +%s); $(MAKE) --file=$(FLOW_HOME)/Makefile DESIGN_CONFIG=$(BLOCK_CONFIG) NUM_CORES=$(JOBS) finish \
+		&& echo "place and route: $$(( $$(date +%s) - start )) s"
+	touch $@
 
 # checks
 # each half prints its wall time for the CI log
-test: gds lef verilog extract
+test: $(GDS) $(LEF) $(EXTRACTED) $(LIB) $(VERILOG) $(BLOCK)
 	@start=$$(date +%s); $(PYTHON) -m pytest -q && echo "pytest: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); signoff run -j $(JOBS) $(CONFIG) && echo "signoff run: $$(( $$(date +%s) - start )) s"
 

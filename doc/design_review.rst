@@ -55,8 +55,10 @@ Findings
      - Moderate
      - The block has its own track file with Metal3 at 0.42 um and a core origin on that grid, so the bias tracks
        are on grid in every row and flip.
-     - The detailed-route log of the first routed block shows no off-grid access on VBN and VBP, and ``[routed]``
-       DRC is clean. Comes with the first routed block (step 4).
+     - ``block/tracks.tcl`` sets Metal3 at 0.42 um. In the first routed block, ``block/check_grid.tcl`` stops the
+       flow if a Metal3 pin of our cells misses a track in any row or flip, ``block/report_access.tcl`` prints every
+       VBN and VBP access point into the detailed-route log and stops the flow if one is off a track, and
+       ``[routed]`` runs the kit's DRC on the routed layout.
    * - R5
      - At 50% DTC the Domino chain may work at no rate at all, so sweep points at 80% of its own highest rate were
        undefined.

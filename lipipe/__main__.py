@@ -1,10 +1,12 @@
-"""Command line: python -m lipipe gds|lef|verilog ..."""
+"""Command line: python -m lipipe gds|lef|lib|verilog ..."""
 
 import argparse
 import pathlib
 import sys
 
 from lipipe import cells
+from lipipe.characterise import run as characteriser
+from lipipe.characterise.liberty import LibertyError
 from lipipe.lef import LefError, write_lef
 from lipipe.verilog import write_verilog
 
@@ -37,8 +39,16 @@ def main(argv=None):
     lef.add_argument("cells", nargs="*")
     lef.add_argument("--schematics", type=pathlib.Path, default=SCHEMATICS,
                      help="folder of the CDL schematics (default: the repository's cells/)")
+    lib = sub.add_parser("lib", help="characterise the extracted cells and write one Liberty file a corner")
+    lib.add_argument("outdir", type=pathlib.Path)
+    lib.add_argument("--netlists", type=pathlib.Path, default=pathlib.Path("build/extracted"))
+    lib.add_argument("--lef", type=pathlib.Path, default=pathlib.Path("build/lef"))
+    lib.add_argument("--runs", type=pathlib.Path, default=pathlib.Path("build/characterise"))
+    lib.add_argument("-j", "--jobs", type=int, default=None, help="ngspice processes at once (default: the cores)")
     verilog = sub.add_parser("verilog", help="write the behavioural Verilog models")
     verilog.add_argument("outdir", type=pathlib.Path)
+    verilog.add_argument("--lib", type=pathlib.Path, default=pathlib.Path("build/lib"),
+                         help="folder of the Liberty files whose tables give the delays")
     args = parser.parse_args(argv)
 
     try:
@@ -46,13 +56,22 @@ def main(argv=None):
             write_gds(args.outdir, args.cells or sorted(cells.CELLS))
         elif args.command == "lef":
             write_lefs(args.gdsdir, args.outdir, args.cells or sorted(cells.CELLS), args.schematics)
+        elif args.command == "lib":
+            written, runs = characteriser.characterise(args.outdir, args.netlists, args.lef, args.runs, args.jobs)
+            for run in runs:
+                for arc, (slew_scores, load_scores) in run.bends.items():
+                    slews, loads = run.index[arc]
+                    print(f"{run.prefix()} {arc.related} to {arc.output}: {len(slews)} x {len(loads)}, "
+                          f"worst bend {max(slew_scores):.2f} across slews and {max(load_scores):.2f} across loads")
+            for path in written:
+                print(f"wrote {path}")
         elif args.command == "verilog":
-            for path in write_verilog(args.outdir):
+            for path in write_verilog(args.outdir, args.lib):
                 print(f"wrote {path}")
     except KeyError as error:
         print(f"lipipe: {error.args[0]}", file=sys.stderr)
         return 2
-    except (LefError, OSError) as error:
+    except (LefError, LibertyError, OSError, characteriser.CharacteriseError) as error:
         print(f"lipipe: {error}", file=sys.stderr)
         return 2
     return 0

@@ -126,6 +126,14 @@ MND a threshold of 0.33 V at ``tt`` and 0.32 V at ``ss``, and MPD a threshold of
 
 The delay itself is bounded by the ΔCLK rows, which are described with ``lipipe_cdly``.
 
+Timing views
+------------
+
+The Liberty files hold ``lipipe_bias`` with its area and its two output pins, and no arc, because VBN and VBP are
+levels and not logic. Both of our cells are marked ``dont_use``, so the flow's resizer never takes a delay cell for a
+buffer. Note that the Liberty leakage of ``lipipe_cdly`` leaves out this cell's supply current, which a block pays once
+for its bias and which the table above gives.
+
 Runs
 ----
 

@@ -208,6 +208,108 @@ is thin on paper, but it sits on top of the stated one and ignores both the t_ou
 narrower keeper. A DOE keeper wider than 0.60 µm, or a NOD with much more than 2 fF of wiring, needs this window run
 again.
 
+Timing views
+------------
+
+``lib/lipipe_tt.lib`` and ``lib/lipipe_ss.lib`` come from our characteriser in ``lipipe/characterise``, which runs
+ngspice on the netlists that ``signoff extract`` writes. Each deck holds one ``lipipe_bias`` on a supply of its own,
+so the bias current stays out of this cell's leakage and energy, as it would in a block where one bias serves many
+delay cells. CLK is driven by a straight ramp, and the kit's thresholds apply (50% for delays, 20% to 80% for
+transitions). The tables are 5 x 5, input transition from 10 to 500 ps by load from 0.5 to 30 fF, both on geometric
+steps. The characteriser also simulates the midpoint of every interval and would add a point where a midpoint lies
+more than 2% or 1 ps off the straight line between its neighbours. None did, and the worst midpoint used 40% of that
+allowance. The Verilog model takes its ``specify`` delays from the middle entry below, as ``tt:tt:ss``.
+
+.. list-table:: Liberty figures at 80 ps input transition and 5 fF load
+   :header-rows: 1
+
+   * - Figure
+     - ``tt``
+     - ``ss``
+   * - CLK to CLKD, rising (ps)
+     - 295.2
+     - 501.8
+   * - CLK to CLKD, falling (ps)
+     - 290.7
+     - 479.6
+   * - CLKD rise transition (ps)
+     - 49.6
+     - 82.5
+   * - CLKD fall transition (ps)
+     - 46.2
+     - 77.1
+   * - internal energy, CLKD rising (fJ)
+     - 12.3
+     - 9.9
+   * - internal energy, CLKD falling (fJ)
+     - 16.5
+     - 13.3
+   * - CLK capacitance, charge over swing (fF)
+     - 3.53
+     - 3.41
+   * - VBN capacitance, small signal at the bias point (fF)
+     - 7.05
+     - 6.67
+   * - VBP capacitance, small signal at the bias point (fF)
+     - 9.12
+     - 8.73
+   * - leakage, CLK low (pW)
+     - 260.7
+     - 1220.9
+   * - leakage, CLK high (pW)
+     - 236.2
+     - 1216.6
+
+The ``bias`` bench gives CLK 50 ps edges, a 30 ps transition by the kit's thresholds, and loads CLKD with 6 fF. Read
+from the Liberty tables at that point, ΔCLK agrees with the bench's own simulation within 0.3%.
+
+.. list-table:: ΔCLK from Liberty against the bias bench
+   :header-rows: 1
+
+   * - Edge and corner
+     - Liberty at 30 ps and 6 fF (ps)
+     - ``bias`` bench (ps)
+   * - rising, ``tt``
+     - 291.0
+     - 291.5
+   * - falling, ``tt``
+     - 284.2
+     - 284.6
+   * - rising, ``ss``
+     - 501.8
+     - 503.3
+   * - falling, ``ss``
+     - 477.9
+     - 478.7
+
+A rising CLK charges R1 and the output's own capacitance from the supply, and a falling CLK charges S1 and S2. The
+hand count takes each net's load as in `Hand calculation`_ and multiplies it by VDD². At the heaviest load it stays
+within 16% of the Liberty energy, and the edge that charges more is the same in both.
+
+.. list-table:: Internal energy against C·V² at ``tt``, 10 ps and 30 fF
+   :header-rows: 1
+
+   * - Edge
+     - Nets (fF)
+     - C·V² (fJ)
+     - Liberty (fJ)
+     - Ratio
+   * - CLKD rising
+     - R1 7.31, CLKD 2.29
+     - 13.8
+     - 12.8
+     - 1.08
+   * - CLKD falling
+     - S1 6.89, S2 6.83
+     - 19.8
+     - 17.1
+     - 1.16
+
+``tests/test_characterise.py`` checks both rows, the leakage of both states against a second simulation with ideal
+bias sources, one point at the 5 ps maximum step against a 1 ps run, and the bench's point read between table
+entries against ngspice. Note that the sign-off's own leakage items count the bias fixture's supply as well, so they
+stand open in ``signoff/pending`` with that reason.
+
 Hand calculation
 ----------------
 
@@ -265,4 +367,6 @@ that ``signoff extract`` wrote for the present layouts, and from the same comman
 ``signoff run signoff/lipipe.toml --only spec`` judged the four ΔCLK rows as passing. The gate estimates at ``ss``
 come from ``PDK=ihp-sg13g2 ngspice -b tdis_estimate.sp`` in ``benches/``, with the kit's ``.spiceinit`` copied
 beside the deck and ``set num_threads=1`` added to it. The ``tt`` column comes from the same deck with its library
-section, temperature and supply changed to ``mos_tt``, 25 C and 1.2 V. The fast corner was not simulated.
+section, temperature and supply changed to ``mos_tt``, 25 C and 1.2 V. The Liberty figures come from ``make lib``
+in the commit that added the characteriser, and the comparison with the bench from the ``spec/values.csv`` of a
+``signoff run`` on the same tree. The fast corner was not simulated.

@@ -233,8 +233,8 @@ def node_load(corner="tt", wiring=0.0, pre_layout=1, net=NET, schematic=SCHEMATI
     devices = schematic_devices(schematic)
     gates = [device for device in devices if device.gate == net]
     drains = [device for device in devices if net in (device.drain, device.source) and device.gate != net]
-    if not gates or not drains:
-        raise HandCalcError(f"{schematic}: net {net} has no gate load or no driver")
+    if not drains:
+        raise HandCalcError(f"{schematic}: net {net} has no driver")
 
     cards = {}
     for device in gates + drains:

@@ -1,0 +1,43 @@
+# ORFS configuration of the lipipe block, read from the repository's root
+
+export DESIGN_NAME ?= cdly_line
+export PLATFORM = ihp-sg13g2
+
+# netlist and constraints
+export SYNTH_NETLIST_FILES = block/$(DESIGN_NAME).v
+export SDC_FILE = block/$(DESIGN_NAME).sdc
+
+# lipipe views
+LIPIPE_CELLS = lipipe_bias lipipe_cdly
+LIPIPE_LIBERTY ?= lib/lipipe_tt.lib
+
+export ADDITIONAL_LEFS = $(foreach cell,$(LIPIPE_CELLS),lef/$(cell).lef)
+export ADDITIONAL_GDS = $(foreach cell,$(LIPIPE_CELLS),build/gds/$(cell).gds)
+export ADDITIONAL_LIBS = $(LIPIPE_LIBERTY)
+
+# The platform builds its Liberty list from the corner lists and never reads ADDITIONAL_LIBS.
+export ADDITIONAL_TYP_LIBS = $(ADDITIONAL_LIBS)
+
+# work area and run
+export WORK_HOME = build/block
+export NUM_CORES ?= $(shell nproc)
+export OR_SEED = 1
+
+# floorplan
+# The core is 210 sites by 27 rows (100.8 x 102.06 um) and starts six rows above the die's
+# origin, which puts it on the Metal3 grid. The margin holds the platform's power ring.
+export DIE_AREA = 0 0 145.92 147.42
+export CORE_AREA = 22.56 22.68 123.36 124.74
+export MAKE_TRACKS = block/tracks.tcl
+export PRE_FLOORPLAN_TCL = block/preserve.tcl
+export POST_FLOORPLAN_TCL = block/check_grid.tcl
+
+# placement
+# Cells are kept one site apart. When delay cells abutted, their full-width VBN and VBP pins
+# touched at the cell edges and the detailed router stopped with DRT-0206 on both nets.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export DONT_BUFFER_PORTS = 1
+
+# routing
+export POST_DETAIL_ROUTE_TCL = block/report_access.tcl

@@ -1,0 +1,64 @@
+"""What the characteriser measures on each cell of the library."""
+
+from dataclasses import dataclass
+
+# index grids, input transition in ns by output load in pF
+SLEWS = (0.01, 0.03, 0.08, 0.2, 0.5)
+LOADS = (0.0005, 0.002, 0.005, 0.012, 0.03)
+
+
+# Arcs key the characteriser's tables, so they hash by identity.
+@dataclass(frozen=True, eq=False)
+class Arc:
+    related: str
+    output: str
+    sense: str
+    # levels of the other inputs; each is simulated and the slowest kept
+    side_states: tuple = ({},)
+
+
+@dataclass(frozen=True)
+class TimedCell:
+    name: str
+    functions: dict
+    arcs: tuple
+    leakage_states: tuple
+    bias_pins: tuple = ()
+    fixture: tuple = ()
+    subcircuits: tuple = ()
+    slews: tuple = SLEWS
+    loads: tuple = LOADS
+    settle_ns: float = 3.0
+
+
+@dataclass(frozen=True)
+class PlainCell:
+    """A cell that gets area and pin directions only."""
+    name: str
+    reason: str
+
+
+# The bias cell has its own supply in every deck, so that its 50 to 100 uA stay out of
+# the delay cell's leakage and energy.
+BIAS_FIXTURE = (
+    "vbias VDDBIAS 0 {vdd}",
+    "xbias VBN VBP VDDBIAS 0 lipipe_bias",
+)
+
+CELLS = {
+    "lipipe_bias": PlainCell("lipipe_bias", "its outputs are analog bias levels"),
+    "lipipe_cdly": TimedCell(
+        name="lipipe_cdly",
+        functions={"CLKD": "CLK"},
+        arcs=(Arc("CLK", "CLKD", "positive_unate"),),
+        leakage_states=({"CLK": 0}, {"CLK": 1}),
+        bias_pins=("VBN", "VBP"),
+        fixture=BIAS_FIXTURE,
+        subcircuits=("lipipe_bias",),
+    ),
+}
+
+
+def when(state):
+    """Liberty condition of a state, such as !A&B."""
+    return "&".join(("" if level else "!") + pin for pin, level in sorted(state.items()))

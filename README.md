@@ -18,16 +18,18 @@ make test
 ```
 
 `make` creates a Python environment in `.venv`, installs lipipe with its pinned dependencies, and builds the layouts,
-LEF abstracts and extracted netlists under `build/`. `make test` runs the test suite and then the sign-off. CI runs
-the same two commands through `.ci/run`, which also installs missing tools from Debian and prints the time of every
-step.
+LEF abstracts and extracted netlists under `build/`. It then characterises the extracted cells into one Liberty file
+a corner, writes the Verilog models with delays from those files, and places and routes the block in `block/`.
+`make test` runs the test suite and then the sign-off. CI runs the same two commands through `.ci/run`, which also
+installs missing tools from Debian and prints the time of every step.
 
 ## Tools the project needs
 
 | Tool | Used for |
 |---|---|
 | `signoff` | the project's sign-off, `signoff run signoff/lipipe.toml`, and the extracted netlists |
-| ngspice | every simulation, with the kit's models |
+| ngspice | every simulation and the characterisation, with the kit's models |
+| OpenROAD-flow-scripts | placing and routing the block, found through `$FLOW_HOME` |
 | KLayout | the kit's DRC deck, and `klayout.db` for drawing the cells |
 | Magic and Netgen | extraction and LVS inside `signoff` |
 | IHP SG13G2 kit | models, DRC deck and the `sg13g2_stdcell` cells, read from `$PDK_ROOT/ihp-sg13g2` |
@@ -51,8 +53,8 @@ Magic, so `.ci/run` stops with a message on a machine that lacks it.
 | `tests/` | pytest suite, with `tests/cases/` for inputs we wrote, `tests/fixtures/` for files from elsewhere and `tests/faults/` for deliberate faults |
 
 Layouts are built into `build/gds/` and never committed. After a cell changes, `make views` rewrites the committed LEF
-in `lef/` and the Verilog in `verilog/`. The sign-off compares `lef/` with the LEF of a clean build, so a stale view
-fails.
+in `lef/`, the Liberty in `lib/` and the Verilog in `verilog/`. The sign-off compares each of them with the views of
+a clean build, so a stale view fails.
 
 ## What the generator stack could and could not express
 
