@@ -42,9 +42,51 @@ project at that commit holds the row template, ``lipipe_bias`` and ``lipipe_cdly
 Inside ``signoff run`` the checks ran two at a time. The longest were abutment (34 s), DRC of the two cells (23 s),
 spec with the bias bench at both corners (16 s) and logic (16 s).
 
+Second run, with characterisation and the block
+-----------------------------------------------
+
+Commit ``d739169`` was run in the same way. It adds the characteriser, the Liberty and Verilog timing of
+``lipipe_cdly`` and the first routed block, one ``lipipe_bias`` and ten ``lipipe_cdly`` placed and routed by
+OpenROAD-flow-scripts. The run ended in ``SIGNOFF OPEN`` with exit 0.
+
+.. list-table:: Steps of ``.ci/run``
+   :header-rows: 1
+
+   * - Step
+     - Planned on 2 cores
+     - Measured (s)
+   * - tools (checks only, nothing was missing)
+     -
+     - 0
+   * - install Python packages into ``.venv``
+     - 2 min
+     - 54
+   * - cells: layouts, LEF and ``signoff extract``
+     - 3 min (with extraction)
+     - 7
+   * - characterisation at ``tt`` and ``ss``, with the Verilog models
+     - 7 min
+     - 38
+   * - place and route of the block
+     - 6 min
+     - 76
+   * - pytest, 164 tests
+     - 2 min
+     - 13
+   * - ``signoff run``
+     - 25 min (with the block)
+     - 61
+   * - whole run
+     - 45 min
+     - 249
+
+Characterisation ran three ngspice processes, one arc job at each corner and one job for leakage and bias pins,
+on the two cores. Each arc job simulated 65 points, the 5 x 5 grid and 40 midpoints, and the bend search added no
+point. Inside ``signoff run`` the checks shared the two cores, so the times in its ``report.json`` overlap. They
+were about 60 s each for routed, logic, arcs and spec, 57 s for abutment and 43 s for the DRC of the two cells.
+
 Not yet in the run
 ------------------
 
-Characterisation, place and route of a block, the chain, pulse and hold benches, the faults and the block's DRC
-come with later steps of the build order, so most of the planned budget is still unused. Each later step adds its
-lines here with the run that measured them.
+The DOE and Domino gates, the latches, the chain, pulse and hold benches and the faults come with later steps of
+the build order. The block will grow into the demonstrator, so the place and route and routed lines will grow too.
