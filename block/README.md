@@ -11,12 +11,13 @@ demonstrator's chains will join it as a second design that shares `config.mk` an
 
 ## Running the flow
 
-After `make`, run `make block` from the repository's root. `FLOW_HOME` must point to the flow folder of
-OpenROAD-flow-scripts, and the flow uses `JOBS` cores (all of them unless given). The Liberty comes from
-`LIPIPE_LIBERTY`, which defaults to `lib/lipipe_tt.lib`, so a different file can be tried with, for example,
-`make block LIPIPE_LIBERTY=/path/to/other.lib`. The flow's output goes to `build/block`, and nothing is
-written into `FLOW_HOME`. Because the netlist skips synthesis, ORFS cannot tell that its results are current, and
-every `make block` runs the whole flow again.
+`make` runs the flow after the cells are built, and `make block` runs it alone. `FLOW_HOME` must point to the flow
+folder of OpenROAD-flow-scripts, and the flow uses `JOBS` cores (all of them unless given). The Liberty comes from
+`LIPIPE_LIBERTY`, which defaults to `lib/lipipe_tt.lib`. The flow's output goes to `build/block`, and nothing is
+written into `FLOW_HOME`. Because the netlist skips synthesis, ORFS cannot tell that its results are current, so the
+top Makefile leaves a stamp in `build/block` and runs the whole flow again only when a layout, LEF, Liberty or file
+of `block/` has changed. To try another Liberty file, remove the stamp first, for example
+`rm build/block/.done && make block LIPIPE_LIBERTY=/path/to/other.lib`.
 
 | Result | Path |
 |---|---|
