@@ -8,7 +8,7 @@ because no fast corner is characterised.
 
 import pathlib
 
-from lipipe.characterise import deck, liberty
+from lipipe.characterise import liberty
 from lipipe.characterise import library as cell_list
 
 TYPICAL = "tt"
@@ -54,9 +54,7 @@ MODELS = {"lipipe_cdly": CDLY, "lipipe_bias": BIAS}
 
 
 def middle_entry(table, cell):
-    """The entry at the first grid's middle slew and load, which a refined index still holds."""
-    slew = cell.slews[len(cell.slews) // 2]
-    load = cell.loads[len(cell.loads) // 2]
+    slew, load = cell.middle
     try:
         i = table.index_1.index(slew)
         j = table.index_2.index(load)
@@ -70,9 +68,8 @@ def triple(typical, slow):
 
 
 def specify(cell, libraries):
-    lines = ["\tspecify",
-             f"\t\t// {deck.number(cell.slews[len(cell.slews) // 2])} ns input transition, "
-             f"{deck.number(cell.loads[len(cell.loads) // 2] * 1000)} fF load"]
+    slew, load = cell.middle
+    lines = ["\tspecify", f"\t\t// {liberty.number(slew)} ns input transition, {liberty.number(load * 1000)} fF load"]
     for arc in cell.arcs:
         values = {}
         for kind in ("cell_rise", "cell_fall"):

@@ -9,6 +9,7 @@ import math
 from dataclasses import dataclass
 
 from lipipe import kit
+from lipipe.characterise.liberty import number
 
 MAX_STEP = 5e-12
 START = 0.1e-9
@@ -46,10 +47,6 @@ def windows(point, settle_ns):
     ramp = point.ramp()
     middle = START + ramp + settle_ns * 1e-9
     return Windows(START, middle, middle + ramp + settle_ns * 1e-9)
-
-
-def number(value):
-    return f"{value:.6g}"
 
 
 def header(title, corner, netlists):

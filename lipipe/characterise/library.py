@@ -30,6 +30,11 @@ class TimedCell:
     loads: tuple = LOADS
     settle_ns: float = 3.0
 
+    @property
+    def middle(self):
+        """Slew and load at the middle of the first grid, which a refined index still holds."""
+        return self.slews[len(self.slews) // 2], self.loads[len(self.loads) // 2]
+
 
 @dataclass(frozen=True)
 class PlainCell:

@@ -262,7 +262,7 @@ class CellRun:
             output.powers.append(liberty.Power(arc.related, energy("rise"), energy("fall")))
 
             # input charge over the swing, at the middle of the first grid and over all of it
-            middle = deck.Point(self.cell.slews[len(self.cell.slews) // 2], self.cell.loads[len(self.cell.loads) // 2])
+            middle = deck.Point(*self.cell.middle)
             figures = self.figures[(arc, 0)]
             rise = [-figures[deck.Point(s, l)]["rise"]["input"] / vdd * 1e12 for s in slews for l in loads]
             fall = [figures[deck.Point(s, l)]["fall"]["input"] / vdd * 1e12 for s in slews for l in loads]
