@@ -69,8 +69,12 @@ BLOCK := build/block/.done
 
 block: $(BLOCK)
 
+# The flow starts from an empty work area, because ORFS keeps files such as the
+# KLayout technology with the list of LEFs from its first run, and a cell added
+# later then lands in the final GDS with the wrong transform.
 $(BLOCK): $(GDS) $(wildcard block/*) $(wildcard lef/*.lef) $(wildcard lib/*.lib)
 	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME must point to OpenROAD-flow-scripts' flow folder"; exit 1; }
+	rm -rf build/block
 	@start=$$(date +%s); $(MAKE) --file=$(FLOW_HOME)/Makefile DESIGN_CONFIG=$(BLOCK_CONFIG) NUM_CORES=$(JOBS) finish \
 		&& echo "place and route: $$(( $$(date +%s) - start )) s"
 	touch $@

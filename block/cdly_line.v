@@ -1,14 +1,20 @@
-// ten lipipe_cdly in series on one lipipe_bias
+// ten lipipe_cdly in series on one lipipe_bias, with a DOE NOR4 and NOR2 on two of them
 
-module cdly_line (CLK, CLKD);
+module cdly_line (CLK, A, CLKD, Y);
 
-	input CLK;
-	output CLKD;
+	input CLK, A;
+	output CLKD, Y;
 
 	wire VBN, VBP;
 	wire clkd_1, clkd_2, clkd_3, clkd_4, clkd_5, clkd_6, clkd_7, clkd_8, clkd_9;
+	wire low, y_1;
 
 	lipipe_bias bias (.VBN(VBN), .VBP(VBP));
+	sg13g2_tielo tie (.L_LO(low));
+
+	// Each gate takes CLK from the line and CLKD from the delay cell that CLK feeds.
+	lipipe_doenor4_1 doe_1 (.A(A), .B(low), .C(low), .D(low), .CLK(CLK), .CLKD(clkd_1), .Y(y_1));
+	lipipe_doenor2_1 doe_2 (.A(y_1), .B(low), .CLK(clkd_5), .CLKD(clkd_6), .Y(Y));
 
 	lipipe_cdly delay_1 (.CLK(CLK), .VBN(VBN), .VBP(VBP), .CLKD(clkd_1));
 	lipipe_cdly delay_2 (.CLK(clkd_1), .VBN(VBN), .VBP(VBP), .CLKD(clkd_2));

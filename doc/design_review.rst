@@ -3,8 +3,9 @@ Design review
 
 The lipipe plan was read against its requirements, and each finding led to a fix in the plan, or a stated reason
 for none, and to a test in the project. This page keeps one row for each finding, numbered as in *Design
-review of the architecture*, section Findings, and one row for each case of the second review. A step number refers to
-*lipipe architecture*, section Build order, and names the part that brings the covering test.
+review of the architecture*, sections Findings and Review of the first cells, and one row for each case of the second
+review. A step number refers to *lipipe architecture*, section Build order, and names the part that brings the
+covering test.
 
 
 Findings
@@ -152,3 +153,76 @@ The rule column is what the part must meet when it is built.
      - Step 2 characterises the constraint, with our own bench showing a right Y for an input that falls at the
        setup time and a wrong Y for one that falls well after it. Step 5 checks the entry latch's D-to-Q fall path
        against it at ``tt`` and ``ss``.
+
+
+Review of the first cells
+-------------------------
+
+After ``lipipe_bias`` and ``lipipe_cdly`` passed DRC, LVS and their bias rows, the two cells were run again at corners
+the project had not run, placed and routed beside kit cells, and the DOE gate was studied for speed in a schematic
+ring. Step 2 holds both the DOE gates and the work on ΔCLK that follows them, so a row below says which of the two
+brings its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or why there is none
+     - Covered by
+   * - D1
+     - ΔCLK was 291 ps at ``tt`` and 503 ps at ``ss``, sized for the 400 MHz experiment. Half a period must hold
+       ΔCLK + t_out, so in the ring study a chain topped out near 1.45 GHz at ``tt`` and 0.86 GHz at ``ss``. A kit
+       flip-flop pipeline with two NOR2 a stage reaches 2.07 and 1.34 GHz, so the library was slower than static
+       logic.
+     - Serious
+     - ΔCLK is the least delay that stays above t_dis with a margin, about 60 ps at ``tt`` and 90 ps at ``ss`` for a
+       speed-sized gate (*lipipe architecture*, section Two-phase timing).
+     - A spec row on the extracted DOE gate with its own delay cell, and the chain's highest rate in the sweeps
+       (step 6). Comes with step 2, after the DOE gates, when ΔCLK is brought down to t_dis plus its margin.
+   * - D2
+     - The reference NMOS of ``lipipe_bias`` (MNREF) ran in its linear region with its drain at the PMOS diode's
+       voltage, so its current followed the PMOS and the supply and not the dynamic node. Measured against NOD's
+       fall to 10% of VDD, the falling ΔCLK had a margin of -26 ps at ``sf`` 1.2 V 25 C, -79 ps at ``sf`` 1.08 V
+       125 C, -46 ps at ``ss`` 1.08 V -40 C and -0.4 ps at ``ff`` 1.32 V -40 C.
+     - Serious
+     - The reference current follows the footed NMOS path of a DOE gate, and the fast corner joins the project's
+       corners.
+     - A row of ΔCLK's margin over t_dis at -40, 25 and 125 C and at 1.08, 1.2 and 1.32 V on every corner, the same
+       row with 30 mismatch samples at ``tt``, and our own bench at ``sf`` and ``fs``. Comes with step 2, with ΔCLK
+       tracking at every corner and the fast corner.
+   * - D3
+     - Ten delay cells on one bias switched in the same phase, each coupling 1 fF of clock onto VBN and VBP. VBN
+       moved 223 mV peak to peak and the rising ΔCLK fell by 20% at ``tt``. At ``sf`` 1.08 V 125 C it fell to
+       319 ps, below that corner's t_dis of 322 ps.
+     - Serious
+     - The bias cell's decoupling and the number of delay cells it serves per phase are sized together and stated
+       in the datasheet.
+     - A spec row with that many extracted delay cells switching at once. Comes with step 2, with ΔCLK tracking and
+       the sizing of the decoupling.
+   * - D4
+     - In ``lipipe_cdly`` the CLK and CLKD pins covered no vertical Metal2 track, and the internal net R1 crossed the
+       cell on Metal2. That closed about eight Metal2 tracks over a cell that sits beside every DOE gate, and the
+       cell was two to three sites wider than its devices need.
+     - Moderate
+     - Generators draw on device rows, every signal pin covers a vertical Metal2 track of the kit's 0.48 um grid,
+       and no cell lays Metal2 across its width (*lipipe architecture*, section Views and how they are made).
+     - A LEF test in ``tests/test_lef.py`` that every signal pin covers a Metal2 track. Comes with the DOE gates
+       (step 2).
+   * - D5
+     - The LEF gave no antenna areas, so OpenROAD's antenna check and repair saw CLK, VBN and VBP as pins without
+       gates. VBN and VBP are the longest nets of the block.
+     - Moderate
+     - The LEF writer adds the gate and diffusion areas of each pin from the layout.
+     - A test in ``tests/test_lef.py`` that compares the areas of one cell with a hand count of its gates. Comes with
+       the DOE gates (step 2).
+   * - D6
+     - With a weak keeper (0.15/0.50 um) and all four inputs at 0.2 V, NOD drooped 2.9 mV at ``ss`` but 61 mV at
+       ``ff`` 1.32 V 125 C. The keeper's worst case is the fast corner when hot, which R8 left out.
+     - Minor
+     - The keeper hold rows also run at ``ff`` with 125 C.
+     - In part by the ``doe_keeper_hold`` rows of both gates at 25 and 125 C on ``tt`` and ``ss``, which come with
+       the DOE gates (step 2). The same rows at ``ff`` come with ΔCLK tracking in step 2, which adds the fast
+       corner.

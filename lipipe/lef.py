@@ -3,19 +3,27 @@
 The pins are the shapes on the pin layers together with their labels, and every other
 piece of Metal1 to Metal3 becomes an obstruction on its layer, so the abstract says what
 was drawn and not what a generator meant to draw. Pin directions come from the
-schematic's PININFO line.
+schematic's PININFO line. The antenna areas of each pin are measured on the drawn layout
+too, and a signal pin that offers the router no vertical Metal2 track is refused.
 """
 
 import pathlib
+from dataclasses import dataclass
 
 import klayout.db as db
 
 from lipipe import template
-from lipipe.rules import layers
+from lipipe.rules import layers, rules
 
 METALS = ("Metal1", "Metal2", "Metal3")
 RAILS = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+
+# the kit's LEF names this model for its thin-oxide gates
+ANTENNA_MODEL = "OXIDE1"
+
+# layers a net runs on above the diffusion, each joined to the next
+CONDUCTORS = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
 
 
 class LefError(ValueError):
@@ -158,10 +166,145 @@ def read_layout(gds_path, cell_name):
     return width, height, pins, obstructions, dbu
 
 
+# antenna areas
+
+@dataclass(frozen=True)
+class Antenna:
+    gate: float
+    diffusion: float
+
+
+def _antenna(gds_path, cell_name, width, height, pins, dbu):
+    layout = db.Layout()
+    layout.read(str(gds_path))
+    cell = layout.cell(cell_name)
+    cell.flatten(True)
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+    # a layer missing from the GDS stays empty, so the pins it would join reach nothing
+    drawn = {}
+    for name in ("Activ",) + CONDUCTORS:
+        index = layout.find_layer(*layers()[name])
+        drawn[name] = extractor.make_layer(index, name) if index is not None else extractor.make_layer(name)
+
+    # source and drain diffusion inside the outline, without the tap strips under the rails
+    outline = db.Box(0, 0, round(width / dbu), round(height / dbu))
+    rails = db.Region()
+    for low, high in (template.VSS_RAIL, template.VDD_RAIL):
+        rails.insert(db.Box(outline.left, round(low / dbu), outline.right, round(high / dbu)))
+    diffusion = (drawn["Activ"] - drawn["GatPoly"]) & db.Region(outline) - rails
+    extractor.register(diffusion, "diffusion")
+
+    # connectivity
+    for name in CONDUCTORS:
+        extractor.connect(drawn[name])
+    extractor.connect(diffusion)
+    extractor.connect(diffusion, drawn["Cont"])
+    for lower, upper in zip(CONDUCTORS, CONDUCTORS[1:]):
+        extractor.connect(drawn[lower], drawn[upper])
+    extractor.extract_netlist()
+    top = extractor.netlist().top_circuit()
+    nets = list(top.each_net()) if top is not None else []
+
+    # A pin of several pieces takes every net that one of its pieces touches,
+    # because the router joins the pieces outside the cell.
+    areas = {}
+    for net, shapes in pins.items():
+        poly, sources = db.Region(), db.Region()
+        for candidate in nets:
+            if any(not extractor.shapes_of_net(candidate, drawn[metal]).interacting(region).is_empty()
+                   for metal, region in shapes.items()):
+                poly += extractor.shapes_of_net(candidate, drawn["GatPoly"])
+                sources += extractor.shapes_of_net(candidate, diffusion)
+        gate = (poly & drawn["Activ"]).merged().area()
+        areas[net] = Antenna(round(gate * dbu * dbu, 6), round(sources.merged().area() * dbu * dbu, 6))
+    return areas
+
+
+def antenna_areas(gds_path, cell_name):
+    """{net: Antenna} in um2: the gate (GatPoly over Activ) and source/drain area each pin reaches."""
+    width, height, pins, _, dbu = read_layout(gds_path, cell_name)
+    return _antenna(gds_path, cell_name, width, height, pins, dbu)
+
+
+# Metal2 tracks
+
+def _landings(metal, dbu):
+    """(half width, height) in database units of a route's landing on a pin shape, centred on a track."""
+    r = rules()
+    if metal == "Metal1":
+        # a Via1 with its Metal1 end caps either along the track or across it
+        half = r.via1_size / 2
+        sizes = [(half + r.via1_metal1_enclosure, r.via1_size + 2 * r.via1_metal1_endcap),
+                 (half + r.via1_metal1_endcap, r.via1_size + 2 * r.via1_metal1_enclosure)]
+    elif metal == "Metal2":
+        sizes = [(r.metal2_width / 2, r.metal2_width)]
+    else:
+        sizes = []
+    return [(round(half / dbu), round(height / dbu)) for half, height in sizes]
+
+
+def _holds(region, x, half, height):
+    """Whether region holds a box 2 * half wide and height high centred on x."""
+    bbox = region.bbox()
+    strip = db.Region(db.Box(x - half, bbox.bottom, x + half, bbox.top))
+    blocked = db.Region()
+    for gap in (strip - region).each():
+        blocked.insert(db.Box(x - half, gap.bbox().bottom, x + half, gap.bbox().top))
+    return any(piece.bbox().height() >= height for piece in (strip - blocked).each())
+
+
+def covers_track(region, metal, dbu):
+    """Whether a pin's shapes on one metal take a Via1 (Metal1) or a wire end (Metal2) on a vertical Metal2 track.
+
+    The tracks lie at whole multiples of the pitch from the cell's origin, because the kit's
+    technology LEF gives Metal2 an offset of 0 and every cell is a whole number of sites wide.
+    """
+    if region.is_empty():
+        return False
+    step = round(template.METAL2_PITCH / dbu)
+    bbox = region.bbox()
+    for half, height in _landings(metal, dbu):
+        first = -(-(bbox.left + half) // step)
+        last = (bbox.right - half) // step
+        if any(_holds(region, track * step, half, height) for track in range(first, last + 1)):
+            return True
+    return False
+
+
+def off_track(pins, dbu):
+    """Nets of {net: {metal: Region}} none of whose shapes covers a vertical Metal2 track."""
+    return [net for net, shapes in pins.items()
+            if not any(covers_track(region, metal, dbu) for metal, region in shapes.items())]
+
+
 # LEF text
 
 def _number(value):
     return f"{value:.3f}"
+
+
+def _area(value):
+    return f"{value:.6f}".rstrip("0").rstrip(".")
+
+
+def _antenna_lines(net, direction, area, metals, where):
+    """The kit's antenna statements for one pin, one line a layer from Metal1 up to the pin's top metal."""
+    if direction == "INPUT" and not area.gate:
+        raise LefError(f"{where}: input {net} reaches no gate (GatPoly over Activ) through poly, Cont and metal")
+    if direction == "OUTPUT" and not area.diffusion:
+        raise LefError(f"{where}: output {net} reaches no source or drain diffusion through Cont and metal")
+    if direction == "INOUT" and not (area.gate or area.diffusion):
+        raise LefError(f"{where}: {net} reaches neither a gate nor a source or drain diffusion")
+
+    stack = METALS[:max(METALS.index(metal) for metal in metals) + 1]
+    lines = []
+    if direction != "INPUT" and area.diffusion:
+        lines += [f"    ANTENNADIFFAREA {_area(area.diffusion)} LAYER {metal} ;" for metal in stack]
+    if direction != "OUTPUT" and area.gate:
+        lines.append(f"    ANTENNAMODEL {ANTENNA_MODEL} ;")
+        lines += [f"      ANTENNAGATEAREA {_area(area.gate)} LAYER {metal} ;" for metal in stack]
+    return lines
 
 
 def _shapes(region, dbu, indent):
@@ -201,6 +344,13 @@ def abstract(gds_path, cdl_path, cell_name):
     if extra:
         raise LefError(f"{gds_path}: pins {', '.join(extra)} of {cell_name} are not ports in {cdl_path}")
 
+    signals = {net: pins[net] for net in directions if _use(net) == "SIGNAL"}
+    missed = off_track(signals, dbu)
+    if missed:
+        raise LefError(f"{gds_path}: pins {', '.join(missed)} of {cell_name} cover no vertical Metal2 track "
+                       f"(x = k * {template.METAL2_PITCH} um) with room for a Via1 or a Metal2 wire end")
+    areas = _antenna(gds_path, cell_name, width, height, pins, dbu)
+
     lines = [
         f"# Generated by python -m lipipe lef from {pathlib.Path(gds_path).name} and {pathlib.Path(cdl_path).name}.",
         "# Changes made here are lost on the next run.",
@@ -223,6 +373,8 @@ def abstract(gds_path, cdl_path, cell_name):
         lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {_use(net)} ;"]
         if net in RAILS:
             lines.append("    SHAPE ABUTMENT ;")
+        else:
+            lines += _antenna_lines(net, direction, areas[net], pins[net], f"{gds_path}: {cell_name}")
         lines.append("    PORT")
         for metal in METALS:
             if metal in pins[net]:

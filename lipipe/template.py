@@ -32,7 +32,7 @@ METAL3_TRACKS = 9
 
 # The bias tracks are symmetric about the row's middle, so a flipped row swaps
 # them onto each other's track and both stay on the 0.42 um grid.
-BIAS_TRACKS = {"VBN": 4, "VBP": 5}
+BIAS_TRACKS = {"VBN": 3, "VBP": 6}
 
 
 def track_y(index):
@@ -48,3 +48,39 @@ def check_width(width):
     if abs(sites - round(sites)) > 1e-6 or round(sites) < 1:
         raise ValueError(f"cell width {width} um is not a whole number of {SITE_WIDTH} um sites")
     return int(round(sites))
+
+
+# Device bands. NMOS devices hang from NMOS_TOP and PMOS devices stand on
+# PMOS_BOTTOM, so every gate ends at the same height on the band between them.
+# The outer limits keep gates pSD.j and pSD.i away from the tap implants.
+NMOS_TOP = 1.22
+NMOS_LOWEST = 0.48
+PMOS_BOTTOM = 2.18
+PMOS_HIGHEST = 3.30
+
+# Two horizontal Metal1 tracks fit the band between the rows. Poly contacts sit
+# on both, and one gate column can carry a pad on each.
+TRACKS = {"low": 1.46, "high": 1.94}
+
+# Wires may also cross a band over its gates on these heights, and under the
+# NMOS band. A strap they pass keeps its contacts to the other side, either
+# outer (toward its rail) or inner (toward the band between the rows).
+OVER_TRACKS = {"nmos": 1.02, "pmos": 2.72}
+UNDER_NMOS = 0.52
+KEPT_CONTACTS = {
+    ("nmos", "outer"): (NMOS_LOWEST, 0.78),
+    ("nmos", "inner"): (0.72, NMOS_TOP),
+    ("pmos", "outer"): (3.00, PMOS_HIGHEST),
+    ("pmos", "inner"): (PMOS_BOTTOM, 2.48),
+}
+
+# vertical Metal2 tracks of the kit's technology LEF
+METAL2_PITCH = 0.48
+
+
+def track(name):
+    if name in TRACKS:
+        return TRACKS[name]
+    if name == "under":
+        return UNDER_NMOS
+    return OVER_TRACKS[name]

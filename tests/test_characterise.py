@@ -223,10 +223,16 @@ def test_committed_liberty_round_trip():
     assert table.index_1[0] == CDLY.slews[0]
 
 
+def first_rise_entry(text):
+    """The first value of the first cell_rise table, as it stands in the file."""
+    start = text.index("cell_rise")
+    return re.search(r'values \( \\\n\s*"([0-9.]+), ', text[start:]).group(1)
+
+
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.rsplit("}", 1)[0], "ends inside a group"),
-    (lambda text: text.replace("0.261289", "0.26x289", 1), "no number"),
-    (lambda text: text.replace('"0.261289, ', '"', 1), "is not 5 x 5"),
+    (lambda text: text.replace(first_rise_entry(text), "0.2x", 1), "no number"),
+    (lambda text: text.replace(f'"{first_rise_entry(text)}, ', '"', 1), "is not 5 x 5"),
     (lambda text: text.replace("library (lipipe_tt)", "libary (lipipe_tt)", 1), "starts with a library group"),
 ])
 def test_garbled_liberty_fails(edit, message):

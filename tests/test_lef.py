@@ -1,16 +1,100 @@
+import re
 import subprocess
 import sys
 
 import klayout.db as db
 import pytest
 
-from conftest import CASES, DBU, ROOT, TINY, draw_tiny, gds_labels, gds_region, parse_lef, region
-from lipipe import cells, template
+from conftest import (CASES, DBU, ROOT, SCHEMATICS, TINY, Built, gds_labels, gds_region, parse_lef,
+                      region)
+from lipipe import cells, kit, template
 from lipipe.draw import Canvas
-from lipipe.lef import LefError, abstract, read_pininfo, write_lef
+from lipipe.lef import (Antenna, LefError, abstract, antenna_areas, covers_track, off_track,
+                        read_pininfo, write_lef)
+from lipipe.rules import layers
 
 METALS = ("Metal1", "Metal2", "Metal3")
-NAMES = [TINY] + sorted(cells.CELLS)
+
+# Listed misses fail today and stay in. They are strict, so a case that starts
+# to pass fails until its row here is removed.
+MISSES = {}
+
+
+def listed(names, raises):
+    return [pytest.param(name, marks=pytest.mark.xfail(reason=MISSES[name], raises=raises, strict=True))
+            if name in MISSES else name for name in names]
+
+
+NAMES = listed([TINY] + sorted(cells.CELLS), LefError)
+
+
+# tiny cell
+
+def draw_tiny(pin=(0.30, 1.00, 0.60, 1.40), gates=("A", "VBN")):
+    """The shared tiny cell, with a gate behind each input because the writer wants one there.
+
+    A drives an NMOS gate of 0.13 x 0.30 um and VBN a PMOS gate of 0.30 x 0.60 um, so
+    their gate areas are 0.039 and 0.18 um2. A's diffusion left of its gate is 0.30 x 0.30 um.
+    """
+    canvas = Canvas(TINY, 1.44)
+    canvas.frame()
+    canvas.pin("A", "Metal1", *pin)
+    canvas.metal1(0.90, 1.00, 1.14, 2.20)
+    canvas.bias_pin("VBN", 1.02, 1.20)
+
+    if "A" in gates:
+        canvas.diffusion(0.10, 0.80, 0.50, 0.80)
+        canvas.gate(0.40, 0.13, 0.50, 0.80)
+        canvas.box("GatPoly", 0.40, 0.80, 0.53, 1.20)
+        canvas.poly_contact(0.465, 1.20, metal_vertical=True)
+    if "VBN" in gates:
+        canvas.diffusion(0.70, 1.34, 2.40, 3.00)
+        canvas.gate(0.87, 0.30, 2.40, 3.00)
+        canvas.box("GatPoly", 0.87, 1.90, 1.17, 2.40)
+        canvas.poly_contact(1.02, 1.90, metal_vertical=True)
+    return canvas
+
+
+@pytest.fixture(scope="module")
+def built(built, tmp_path_factory):
+    """The session's cells, with the tiny cell drawn here."""
+    gds = tmp_path_factory.mktemp("tiny") / f"{TINY}.gds"
+    canvas = draw_tiny()
+    canvas.write(gds)
+    tiny = Built(TINY, canvas, gds, CASES / "tiny.cdl")
+    return lambda name: tiny if name == TINY else built(name)
+
+
+# LEF reading
+
+def read_lef(text):
+    """parse_lef of an abstract, with each pin's antenna statements as [(keyword, value, layer)]."""
+    kept, antenna = [], {}
+    pin = None
+    in_port = False
+    for raw in text.splitlines():
+        words = raw.split()
+        if words[:1] == ["PIN"]:
+            pin, in_port = words[1], False
+        elif words[:1] == ["PORT"]:
+            in_port = True
+        if not words or not words[0].startswith("ANTENNA"):
+            kept.append(raw)
+            continue
+
+        assert pin is not None and not in_port, f"antenna statement outside a pin's head: {raw!r}"
+        if words[0] == "ANTENNAMODEL":
+            assert words[1:] == ["OXIDE1", ";"], raw
+            statement = ("ANTENNAMODEL", None, None)
+        else:
+            assert words[0] in ("ANTENNAGATEAREA", "ANTENNADIFFAREA"), raw
+            assert len(words) == 5 and words[2] == "LAYER" and words[4] == ";", raw
+            statement = (words[0], float(words[1]), words[3])
+        antenna.setdefault(pin, []).append(statement)
+
+    macro = parse_lef("\n".join(kept))
+    macro.antenna = antenna
+    return macro
 
 
 @pytest.fixture(scope="module")
@@ -20,7 +104,7 @@ def lefs(built):
     def lef(name):
         if name not in cache:
             cell = built(name)
-            cache[name] = (cell, parse_lef(abstract(cell.gds, cell.cdl, name)))
+            cache[name] = (cell, read_lef(abstract(cell.gds, cell.cdl, name)))
         return cache[name]
 
     return lef
@@ -322,3 +406,306 @@ def test_write_lef_makes_folder(tmp_path):
     draw_tiny().write(gds)
     path = write_lef(gds, CASES / "tiny.cdl", TINY, tmp_path / "lef" / "tiny.lef")
     assert path.read_text() == abstract(gds, CASES / "tiny.cdl", TINY)
+
+
+# antenna areas in the LEF
+
+def expected_antenna(direction, area, top_metal):
+    stack = METALS[:METALS.index(top_metal) + 1]
+    statements = []
+    if direction != "INPUT" and area.diffusion:
+        statements += [("ANTENNADIFFAREA", round(area.diffusion, 6), metal) for metal in stack]
+    if direction != "OUTPUT" and area.gate:
+        statements.append(("ANTENNAMODEL", None, None))
+        statements += [("ANTENNAGATEAREA", round(area.gate, 6), metal) for metal in stack]
+    return statements
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_antenna_statements(lefs, name):
+    cell, macro = lefs(name)
+    areas = antenna_areas(cell.gds, name)
+    for net, pin in macro.pins.items():
+        if net in ("VDD", "VSS"):
+            assert net not in macro.antenna, f"rail {net} carries antenna statements"
+            continue
+        top = max((layer for layer, _, _ in pin["shapes"]), key=METALS.index)
+        expected = expected_antenna(pin["DIRECTION"], areas[net], top)
+        assert expected, f"{net} has neither gate nor diffusion"
+        assert macro.antenna.get(net) == expected, net
+
+
+def test_tiny_antenna_by_hand(lefs):
+    _, macro = lefs(TINY)
+    assert macro.antenna["A"] == [("ANTENNAMODEL", None, None), ("ANTENNAGATEAREA", 0.039, "Metal1")]
+    assert macro.antenna["VBN"] == [("ANTENNAMODEL", None, None)] + [
+        ("ANTENNAGATEAREA", 0.18, metal) for metal in METALS]
+
+
+def test_tap_strips_are_not_diffusion(built):
+    areas = antenna_areas(built(TINY).gds, TINY)
+    assert areas["VSS"] == areas["VDD"] == Antenna(0.0, 0.0)
+
+
+def test_inout_pin_carries_both_areas(tmp_path):
+    canvas = draw_tiny()
+    canvas.contact(0.25, 0.65)
+    canvas.metal1(0.17, 0.57, 0.33, 1.05)
+    macro = read_lef(lef_of(canvas, tmp_path, CASES / "tiny_inout.cdl"))
+    assert macro.pins["A"]["DIRECTION"] == "INOUT"
+    assert macro.antenna["A"] == [("ANTENNADIFFAREA", 0.09, "Metal1"), ("ANTENNAMODEL", None, None),
+                                  ("ANTENNAGATEAREA", 0.039, "Metal1")]
+
+
+# antenna areas against hand counts
+
+def schematic_gate_areas(path, cell):
+    """Sum of w * l * m over the devices whose gate each net is, from the CDL."""
+    areas = {}
+    inside = False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".SUBCKT", cell]:
+            inside = True
+        elif inside and words and words[0].upper() == ".ENDS":
+            return areas
+        elif inside and words and words[0][0].upper() == "M":
+            values = dict(word.split("=") for word in words[6:])
+            assert values["w"].endswith("u") and values["l"].endswith("u"), line
+            area = float(values["w"][:-1]) * float(values["l"][:-1]) * int(values.get("m", "1"))
+            areas[words[2]] = areas.get(words[2], 0) + area
+    raise AssertionError(f"{path} has no complete .SUBCKT {cell}")
+
+
+@pytest.mark.parametrize("name", sorted(cells.CELLS))
+def test_gate_areas_match_schematic(built, name):
+    cell = built(name)
+    hand = schematic_gate_areas(cell.cdl, name)
+    areas = antenna_areas(cell.gds, name)
+    assert list(areas) and set(areas) == set(read_pininfo(cell.cdl, name))
+    for net, area in areas.items():
+        counted = hand.get(net, 0.0)
+        assert area.gate == pytest.approx(counted, rel=0.01, abs=1e-6), \
+            f"{net} reaches {area.gate:.4f} um2 of gate, the schematic gives {counted:.4f} um2"
+
+
+def test_delay_cell_gate_areas_by_hand():
+    hand = schematic_gate_areas(SCHEMATICS / "lipipe_cdly.cdl", "lipipe_cdly")
+    assert hand["CLK"] == pytest.approx(1.12 * 0.13 + 0.74 * 0.13)
+    assert hand["VBN"] == pytest.approx(2 * 0.74 * 0.30)
+    assert hand["VBP"] == pytest.approx(2 * 1.12 * 0.30)
+
+
+def drain_area(gds, cell_name, net):
+    """Activ between the gate edges either side of each contact under the net's Metal1 pin, by box arithmetic.
+
+    Every diffusion is taken as one box and every gate as crossing it from bottom to
+    top, as on our device rows.
+    """
+    pin = gds_region(gds, cell_name, "Metal1.pin")
+    points = [point for label, point in gds_labels(gds, cell_name, "Metal1.pin.text") if label == net]
+    assert points, f"no {net} label"
+    marks = db.Region([db.Box(point, point).enlarged(1, 1) for point in points])
+    metal = gds_region(gds, cell_name, "Metal1").interacting(pin.interacting(marks))
+    activ = gds_region(gds, cell_name, "Activ")
+    gates = activ & gds_region(gds, cell_name, "GatPoly")
+
+    segments = set()
+    for contact in gds_region(gds, cell_name, "Cont").inside(metal).each():
+        x = contact.bbox().center().x
+        for piece in activ.interacting(db.Region(contact)).each():
+            assert piece.is_box(), f"diffusion at {piece.bbox()} is not a box"
+            box = piece.bbox()
+            edges = [gate.bbox() for gate in (gates & db.Region(box)).each()]
+            left = max([edge.right for edge in edges if edge.right <= x] + [box.left])
+            right = min([edge.left for edge in edges if edge.left >= x] + [box.right])
+            segments.add((left, right, box.bottom, box.top))
+    return sum((right - left) * (top - bottom) for left, right, bottom, top in segments) * DBU * DBU
+
+
+def test_delay_output_diffusion_by_boxes(built):
+    cell = built("lipipe_cdly")
+    by_boxes = drain_area(cell.gds, "lipipe_cdly", "CLKD")
+    assert by_boxes > 0
+    assert antenna_areas(cell.gds, "lipipe_cdly")["CLKD"].diffusion == pytest.approx(by_boxes, rel=0.01)
+
+
+def kit_antenna(name):
+    """{pin: {keyword: value}} of the kit LEF's Metal1 antenna areas of one cell."""
+    text = kit.stdcell_lef().read_text()
+    match = re.search(rf"^MACRO {name}\n(.*?)^END {name}\n", text, re.DOTALL | re.MULTILINE)
+    assert match, f"no MACRO {name} in the kit LEF"
+    values, pin = {}, None
+    for line in match.group(1).splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            pin = words[1]
+            values[pin] = {}
+        elif words[:1] in (["ANTENNAGATEAREA"], ["ANTENNADIFFAREA"]):
+            assert words[2:4] == ["LAYER", "Metal1"], line
+            values[pin][words[0]] = float(words[1])
+    return values
+
+
+@pytest.mark.parametrize("name", ["sg13g2_inv_1", "sg13g2_nor4_1"])
+def test_kit_cells_match_kit_lef(name):
+    stated = kit_antenna(name)
+    measured = antenna_areas(kit.stdcell_gds(), name)
+    assert set(measured) == set(stated)
+    assert any(stated[net] for net in stated)
+    for net, area in measured.items():
+        if net in ("VDD", "VSS"):
+            continue
+        # the kit writes four decimals
+        assert area.gate == pytest.approx(stated[net].get("ANTENNAGATEAREA", 0.0), abs=5e-5), net
+        assert area.diffusion == pytest.approx(stated[net].get("ANTENNADIFFAREA", 0.0), abs=5e-5), net
+
+
+# antenna areas on bad layouts
+
+@pytest.mark.parametrize("gates, net", [(("VBN",), "A"), (("A",), "VBN"), ((), "A")])
+def test_input_without_gate(tmp_path, gates, net):
+    with pytest.raises(LefError, match=f"input {net} reaches no gate"):
+        lef_of(draw_tiny(gates=gates), tmp_path)
+
+
+@pytest.mark.parametrize("layer, net", [
+    ("Activ", "A"), ("GatPoly", "A"), ("Cont", "A"), ("Via1", "VBN"), ("Via2", "VBN"),
+])
+def test_missing_layer(tmp_path, layer, net):
+    canvas = draw_tiny()
+    canvas.cell.shapes(canvas.layer(layer)).clear()
+    path = tmp_path / f"{TINY}.gds"
+    canvas.write(path)
+    check = db.Layout()
+    check.read(str(path))
+    assert check.find_layer(*layers()[layer]) is None
+
+    with pytest.raises(LefError, match=f"input {net} reaches no gate"):
+        abstract(path, CASES / "tiny.cdl", TINY)
+
+
+def test_output_without_diffusion(tmp_path):
+    with pytest.raises(LefError, match="output A reaches no source or drain diffusion"):
+        lef_of(draw_tiny(), tmp_path, CASES / "tiny_output.cdl")
+
+
+def test_inout_pin_without_gate_or_diffusion(tmp_path):
+    with pytest.raises(LefError, match="A reaches neither a gate nor a source or drain diffusion"):
+        lef_of(draw_tiny(gates=()), tmp_path, CASES / "tiny_inout.cdl")
+
+
+# Metal2 tracks
+
+def shapes(*boxes):
+    result = db.Region()
+    for box in boxes:
+        result.insert(db.DBox(*box).to_itype(DBU))
+    return result.merged()
+
+
+# A Via1 on the track at x = 0.48 needs Metal1 0.21 wide and 0.29 high, or 0.29 wide and 0.21 high.
+@pytest.mark.parametrize("boxes, covered", [
+    ([(0.375, 1.00, 0.585, 1.29)], True),
+    ([(0.375, 1.00, 0.580, 1.29)], False),
+    ([(0.380, 1.00, 0.585, 1.29)], False),
+    ([(0.375, 1.00, 0.585, 1.285)], False),
+    ([(0.335, 1.00, 0.625, 1.21)], True),
+    ([(0.340, 1.00, 0.625, 1.21)], False),
+    ([(0.335, 1.00, 0.625, 1.205)], False),
+    ([(0.30, 1.00, 1.10, 1.29)], True),
+    ([(0.60, 1.00, 0.84, 1.60)], False),
+    ([(0.10, 1.00, 0.26, 1.60), (0.855, 1.00, 1.065, 1.29)], True),
+    ([(0.855, 1.00, 1.065, 1.29), (0.10, 1.00, 0.26, 1.60)], True),
+    ([(0.375, 1.00, 0.585, 1.29), (1.20, 1.00, 1.36, 1.60)], True),
+    ([(1.20, 1.00, 1.36, 1.60), (0.375, 1.00, 0.585, 1.29)], True),
+    ([(0.375, 1.00, 0.48, 1.29), (0.48, 1.00, 0.585, 1.29)], True),
+], ids=["just", "narrow right", "narrow left", "short", "across just", "across narrow", "across short",
+        "two tracks", "between tracks", "second covers", "second covers reversed", "first covers",
+        "first covers reversed", "two halves"])
+def test_metal1_covers_track(boxes, covered):
+    assert covers_track(shapes(*boxes), "Metal1", DBU) is covered
+
+
+def test_notch_on_the_track():
+    pin = shapes((0.375, 1.00, 0.585, 1.40))
+    assert not covers_track(pin - shapes((0.50, 1.14, 0.585, 1.16)), "Metal1", DBU)
+    assert covers_track(pin - shapes((0.50, 1.10, 0.585, 1.11)), "Metal1", DBU)
+
+
+@pytest.mark.parametrize("box, covered", [
+    ((0.38, 1.00, 0.58, 1.20), True),
+    ((0.385, 1.00, 0.58, 1.20), False),
+    ((0.38, 1.00, 0.58, 1.195), False),
+])
+def test_metal2_covers_track(box, covered):
+    assert covers_track(shapes(box), "Metal2", DBU) is covered
+
+
+def test_no_track_on_metal3_or_nothing():
+    assert not covers_track(shapes((0.0, 1.00, 1.44, 1.40)), "Metal3", DBU)
+    assert not covers_track(db.Region(), "Metal1", DBU)
+
+
+def test_off_track_names_each_miss_in_either_order():
+    good = {"Metal1": shapes((0.375, 1.00, 0.585, 1.29))}
+    bad = {"Metal1": shapes((0.60, 1.00, 0.84, 1.60))}
+    assert off_track({"A": good, "B": bad}, DBU) == ["B"]
+    assert off_track({"A": bad, "B": good}, DBU) == ["A"]
+    assert off_track({"A": {"Metal1": bad["Metal1"], "Metal2": shapes((0.38, 1.00, 0.58, 1.20))}}, DBU) == []
+
+
+@pytest.mark.parametrize("left, passes", [(0.375, True), (0.380, False)])
+def test_writer_refuses_pin_off_track(tmp_path, left, passes):
+    canvas = draw_tiny(pin=(left, 1.00, 0.585, 1.40))
+    if passes:
+        assert "PIN A" in lef_of(canvas, tmp_path)
+    else:
+        with pytest.raises(LefError, match="pins A of tiny cover no vertical Metal2 track"):
+            lef_of(canvas, tmp_path)
+
+
+def test_metal2_pitch_is_the_kits():
+    text = kit.kit_file("libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef").read_text()
+    match = re.search(r"^LAYER Metal2\n(.*?)^END Metal2", text, re.DOTALL | re.MULTILINE)
+    assert match, "no LAYER Metal2 in the kit's technology LEF"
+    fields = dict(line.rstrip(" ;").split(None, 1) for line in match.group(1).splitlines()
+                  if line.split()[:1] in (["DIRECTION"], ["PITCH"], ["OFFSET"]))
+    assert fields["DIRECTION"] == "VERTICAL"
+    assert float(fields["PITCH"]) == template.METAL2_PITCH
+    assert float(fields["OFFSET"]) == 0.0
+
+
+def kit_macro(name):
+    """One MACRO of the kit LEF, in the form parse_lef reads."""
+    text = kit.stdcell_lef().read_text()
+    match = re.search(rf"^MACRO {name}\n.*?^END {name}\n", text, re.DOTALL | re.MULTILINE)
+    assert match, f"no MACRO {name} in the kit LEF"
+    keep = []
+    for line in match.group(0).splitlines():
+        if line.split()[:1] not in (["NETEXPR"], ["PROPERTY"]):
+            keep.append(line)
+    return "\n".join(keep)
+
+
+@pytest.mark.parametrize("name", ["sg13g2_inv_1", "sg13g2_nor4_1"])
+def test_kit_signal_pins_cover_track(name):
+    macro = read_lef(kit_macro(name))
+    signals = {net: {metal: region(pin["shapes"], metal) for metal in METALS}
+               for net, pin in macro.pins.items() if pin["USE"] == "SIGNAL"}
+    assert signals and off_track(signals, DBU) == []
+
+
+COMMITTED = sorted((ROOT / "lef").glob("*.lef"))
+
+
+def test_committed_lefs_exist():
+    assert COMMITTED, "no committed LEF in lef/"
+
+
+@pytest.mark.parametrize("name", listed([path.stem for path in COMMITTED], AssertionError))
+def test_committed_signal_pins_cover_track(name):
+    macro = read_lef((ROOT / "lef" / f"{name}.lef").read_text())
+    signals = {net: {metal: region(pin["shapes"], metal) for metal in METALS}
+               for net, pin in macro.pins.items() if pin["USE"] == "SIGNAL"}
+    assert off_track(signals, DBU) == [], f"lef/{name}.lef"

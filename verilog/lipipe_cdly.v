@@ -14,7 +14,7 @@ module lipipe_cdly (CLK, VBN, VBP, CLKD);
 
 	specify
 		// 0.08 ns input transition, 5 fF load
-		(CLK => CLKD) = (0.2952:0.2952:0.5018, 0.2907:0.2907:0.4796);
+		(CLK => CLKD) = (0.3046:0.3046:0.5218, 0.3004:0.3004:0.4998);
 	endspecify
 
 endmodule

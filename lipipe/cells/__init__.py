@@ -1,10 +1,14 @@
 """Registry of the cell generators."""
 
 import importlib
+import pathlib
 
+# A generator that draws several cells takes their parameters from here.
 CELLS = {
-    "lipipe_bias": "lipipe.cells.bias",
-    "lipipe_cdly": "lipipe.cells.cdly",
+    "lipipe_bias": ("lipipe.cells.bias", {}),
+    "lipipe_cdly": ("lipipe.cells.cdly", {}),
+    "lipipe_doenor2_1": ("lipipe.cells.doenor", {"inputs": 2}),
+    "lipipe_doenor4_1": ("lipipe.cells.doenor", {"inputs": 4}),
 }
 
 
@@ -13,8 +17,13 @@ def get(name):
     if name not in CELLS:
         known = ", ".join(sorted(CELLS))
         raise KeyError(f"unknown cell '{name}'; lipipe has {known}")
-    return importlib.import_module(CELLS[name])
+    return importlib.import_module(CELLS[name][0])
 
 
 def build(name):
-    return get(name).build()
+    return get(name).build(**CELLS[name][1])
+
+
+def schematic(name):
+    """Path of a cell's CDL schematic."""
+    return pathlib.Path(__file__).resolve().parents[2] / "cells" / f"{name}.cdl"

@@ -5,6 +5,11 @@ A rising CLK discharges net S1 through MN1 and the NMOS starver, which copies th
 copy) and ΔV is VDD/2. C is the restoring inverter's gates at the model's oxide capacitance per
 area, the gate-drain overlap of MN1 and MP1 counted twice because CLK moves against S1, their drain
 junctions at zero bias, and the wiring of S1 read from the extracted netlist.
+
+The DOE gate's discharge time t_dis is estimated the same way. NOD must fall from VDD to the keeper
+inverter's threshold and FOOT from one threshold below VDD, and the footer and one input in series
+remove that charge at their saturation current, plus a quarter of CLK's edge. The threshold, the
+current and FOOT's voltages come from a short operating-point run of copies of those devices.
 """
 
 import ast
@@ -14,12 +19,24 @@ import re
 from dataclasses import dataclass
 
 from lipipe import kit
+from lipipe.characterise import measure, ngspice
 
 EPSILON_0 = 8.8541878128e-12
 
-SCHEMATIC = pathlib.Path(__file__).resolve().parents[2] / "cells" / "lipipe_cdly.cdl"
+SCHEMATICS = pathlib.Path(__file__).resolve().parents[2] / "cells"
+SCHEMATIC = SCHEMATICS / "lipipe_cdly.cdl"
 CELL = "lipipe_cdly"
 NET = "S1"
+
+DOE_CELL = "lipipe_doenor4_1"
+DOE_SCHEMATIC = SCHEMATICS / f"{DOE_CELL}.cdl"
+DYNAMIC_NET = "NOD"
+FOOTER = "MNF"
+INPUT = "MNA"
+KEEPER_INVERTER = ("MPI", "MNI")
+
+# The keeper inverter's output rises while NOD falls, so overlaps towards it count twice.
+AGAINST_NOD = ("KB",)
 
 MODEL_CARDS = "sg13g2_moslv_parm.lib"
 DEVICE_SUBCIRCUITS = "sg13g2_moslv_mod.lib"
@@ -28,6 +45,7 @@ CARDS = {"sg13_lv_nmos": "sg13g2_lv_nmos_psp", "sg13_lv_pmos": "sg13g2_lv_pmos_p
 
 # pass band of estimate over simulation, wide enough for a hand model and narrow enough to catch a factor of 2
 BAND = (0.67, 1.5)
+DISCHARGE_BAND = (0.6, 1.6)
 
 
 class HandCalcError(RuntimeError):
@@ -134,6 +152,7 @@ class Device:
     model: str
     width: float  # times m
     length: float
+    fingers: int = 1
 
 
 def subcircuit_lines(path, cell):
@@ -172,11 +191,21 @@ def schematic_devices(path=SCHEMATIC, cell=CELL):
         if "w" not in sizes or "l" not in sizes:
             raise HandCalcError(f"{path}: device {words[0]} has no w or l")
         multiplier = spice_number(sizes.get("m", "1"))
+        fingers = sizes.get("ng", "1")
+        if not fingers.isdigit() or int(fingers) < 1:
+            raise HandCalcError(f"{path}: device {words[0]} has ng={fingers}")
         devices.append(Device(words[0], words[1], words[2], words[3], words[5],
-                              multiplier * spice_number(sizes["w"]), spice_number(sizes["l"])))
+                              multiplier * spice_number(sizes["w"]), spice_number(sizes["l"]), int(fingers)))
     if not devices:
         raise HandCalcError(f"{path}: {cell} has no devices")
     return devices
+
+
+def find_device(devices, name, path):
+    for device in devices:
+        if device.name == name:
+            return device
+    raise HandCalcError(f"{path}: no device {name}")
 
 
 def wiring_capacitance(netlist, net=NET, cell=CELL):
@@ -268,3 +297,118 @@ def check_ratio(estimate, simulated, band=BAND):
         raise HandCalcError(f"hand estimate {estimate:g} is {ratio:.2f} of the simulated {simulated:g}, "
                             f"outside {low} to {high}")
     return ratio
+
+
+# DOE gate discharge
+
+def dynamic_node_load(corner="tt", wiring=0.0, pre_layout=1, net=DYNAMIC_NET, against=AGAINST_NOD,
+                      schematic=DOE_SCHEMATIC, cell=DOE_CELL):
+    """Capacitance on a net of a DOE gate while NOD falls.
+
+    Drains and sources on the net add their junction and the overlap to their gate, and gates on it
+    their oxide and both overlaps. Nets in against move the other way, so an overlap to them counts twice.
+    """
+    devices = schematic_devices(schematic, cell)
+    gates = [device for device in devices if device.gate == net]
+    drains = [device for device in devices if net in (device.drain, device.source) and device.gate != net]
+    if not drains:
+        raise HandCalcError(f"{schematic}: no drain of {cell} is on net {net}")
+
+    cards = {}
+    for device in gates + drains:
+        if device.model not in cards:
+            cards[device.model] = model_card(device.model, corner, pre_layout)
+
+    def sides(*nets):
+        return sum(2 if other in against else 1 for other in nets)
+
+    gate = sum(oxide_capacitance(cards[device.model]) * device.width * device.length for device in gates)
+    overlap = sum(overlap_capacitance(cards[device.model], device.width) * sides(device.drain, device.source)
+                  for device in gates)
+    overlap += sum(overlap_capacitance(cards[device.model], device.width) * sides(device.gate) for device in drains)
+    junction = sum(junction_capacitance(cards[device.model], device.width, source_drain_extension(device.model))
+                   for device in drains)
+    return NodeLoad(gate, overlap, junction, wiring)
+
+
+# A source follower at 100 nA per square sits one threshold below its gate.
+THRESHOLD_CURRENT_PER_SQUARE = 100e-9
+
+STACK_DECK = """keeper inverter threshold and discharge stack of {cell}
+.lib cornerMOSlv.lib mos_{process}
+.temp {temp}
+.param vdd={vdd}
+vdd vdd 0 {{vdd}}
+
+* keeper inverter, input joined to output
+xkeeper_p threshold threshold vdd vdd {keeper_p}
+xkeeper_n threshold threshold 0 0 {keeper_n}
+
+* input over footer, both on, drain at VDD
+vstack drain 0 {{vdd}}
+xinput drain vdd foot 0 {input}
+xfooter foot vdd 0 0 {footer}
+
+* input alone as a source follower
+xfollower vdd vdd precharged 0 {input}
+ifollower precharged 0 {follower_current:.4g}
+
+.control
+op
+let threshold_v = v(threshold)
+let stack_current_a = -i(vstack)
+let foot_on_v = v(foot)
+let foot_precharged_v = v(precharged)
+print threshold_v stack_current_a foot_on_v foot_precharged_v
+.endc
+.end
+"""
+
+
+@dataclass(frozen=True)
+class Stack:
+    threshold: float
+    current: float
+    foot_on: float
+    foot_precharged: float
+
+
+def instance(device):
+    return f"{device.model} w={device.width:.4g} l={device.length:.4g} ng={device.fingers}"
+
+
+def discharge_stack(process, temp, vdd, folder, schematic=DOE_SCHEMATIC, cell=DOE_CELL):
+    """Operating points of copies of a DOE gate's keeper inverter, footer and first input.
+
+    They give the keeper threshold, the saturation current of input and footer in series with
+    FOOT's voltage while it flows, and FOOT's voltage after the precharge, one input threshold
+    below VDD.
+    """
+    devices = schematic_devices(schematic, cell)
+    keeper_p, keeper_n = (find_device(devices, name, schematic) for name in KEEPER_INVERTER)
+    first_input = find_device(devices, INPUT, schematic)
+    deck = STACK_DECK.format(cell=cell, process=process, temp=temp, vdd=vdd,
+                             keeper_p=instance(keeper_p), keeper_n=instance(keeper_n),
+                             input=instance(first_input), footer=instance(find_device(devices, FOOTER, schematic)),
+                             follower_current=THRESHOLD_CURRENT_PER_SQUARE * first_input.width / first_input.length)
+    log = ngspice.run(deck, folder, name="stack", timeout=60)
+    figures = measure.read_figures(log, ["threshold_v", "stack_current_a", "foot_on_v", "foot_precharged_v"])
+    return Stack(figures["threshold_v"], figures["stack_current_a"], figures["foot_on_v"],
+                 figures["foot_precharged_v"])
+
+
+def discharge_time(node, foot, stack, vdd, clock_edge):
+    """Seconds from CLK at 50% to NOD at the keeper threshold, t = Q/I plus a quarter of CLK's edge.
+
+    Q is NOD's charge down to the threshold and FOOT's from where the high input left it during the
+    precharge down to where the stack conducts. The footer reaches its full current only at the top
+    of CLK's edge, and a current rising linearly from CLK's 50% point costs a quarter of the edge.
+    """
+    if stack.current <= 0:
+        raise HandCalcError(f"stack current must be positive, not {stack.current:g} A")
+    if not 0 < stack.threshold < vdd:
+        raise HandCalcError(f"keeper threshold {stack.threshold:g} V is not between 0 and {vdd:g} V")
+    if clock_edge < 0:
+        raise HandCalcError(f"clock edge must not be negative, not {clock_edge:g} s")
+    charge = node.total * (vdd - stack.threshold) + foot.total * max(stack.foot_precharged - stack.foot_on, 0.0)
+    return charge / stack.current + clock_edge / 4
