@@ -209,20 +209,22 @@ brings its test.
      - Moderate
      - Generators draw on device rows, every signal pin covers a vertical Metal2 track of the kit's 0.48 um grid,
        and no cell lays Metal2 across its width (*lipipe architecture*, section Views and how they are made).
-     - A LEF test in ``tests/test_lef.py`` that every signal pin covers a Metal2 track. Comes with the DOE gates
-       (step 2).
+     - Fixed with the DOE gates (step 2). ``lipipe_cdly`` is drawn on device rows in 11 sites, with no Metal2
+       across it. ``test_committed_signal_pins_cover_track`` in ``tests/test_lef.py`` checks every committed LEF,
+       and the LEF writer refuses a signal pin that covers no track (``test_writer_refuses_pin_off_track``).
    * - D5
      - The LEF gave no antenna areas, so OpenROAD's antenna check and repair saw CLK, VBN and VBP as pins without
        gates. VBN and VBP are the longest nets of the block.
      - Moderate
      - The LEF writer adds the gate and diffusion areas of each pin from the layout.
-     - A test in ``tests/test_lef.py`` that compares the areas of one cell with a hand count of its gates. Comes with
-       the DOE gates (step 2).
+     - Fixed with the DOE gates (step 2). In ``tests/test_lef.py``, ``test_delay_cell_gate_areas_by_hand`` compares
+       the gate areas of ``lipipe_cdly`` with a count from its schematic, and ``test_delay_output_diffusion_by_boxes``
+       the CLKD diffusion with a count from the drawn boxes.
    * - D6
      - With a weak keeper (0.15/0.50 um) and all four inputs at 0.2 V, NOD drooped 2.9 mV at ``ss`` but 61 mV at
        ``ff`` 1.32 V 125 C. The keeper's worst case is the fast corner when hot, which R8 left out.
      - Minor
      - The keeper hold rows also run at ``ff`` with 125 C.
-     - In part by the ``doe_keeper_hold`` rows of both gates at 25 and 125 C on ``tt`` and ``ss``, which come with
+     - In part by the ``doe_keeper_hold`` rows of both gates at 25 and 125 C on ``tt`` and ``ss``, which came with
        the DOE gates (step 2). The same rows at ``ff`` come with ΔCLK tracking in step 2, which adds the fast
-       corner.
+       corner (pending row ``plan:review:keeper_fast_corner``).

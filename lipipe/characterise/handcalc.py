@@ -257,18 +257,22 @@ class NodeLoad:
         return self.gate + self.overlap + self.junction + self.wiring
 
 
-def node_load(corner="tt", wiring=0.0, pre_layout=1, net=NET, schematic=SCHEMATIC):
-    """Capacitance on a net of lipipe_cdly. Extracted devices carry pre_layout=0, which shortens the overlap."""
-    devices = schematic_devices(schematic)
+def devices_on(devices, net, corner, pre_layout):
+    """Devices whose gate is on a net, devices with a drain or source on it, and their model cards."""
     gates = [device for device in devices if device.gate == net]
     drains = [device for device in devices if net in (device.drain, device.source) and device.gate != net]
-    if not drains:
-        raise HandCalcError(f"{schematic}: net {net} has no driver")
-
     cards = {}
     for device in gates + drains:
         if device.model not in cards:
             cards[device.model] = model_card(device.model, corner, pre_layout)
+    return gates, drains, cards
+
+
+def node_load(corner="tt", wiring=0.0, pre_layout=1, net=NET, schematic=SCHEMATIC):
+    """Capacitance on a net of lipipe_cdly. Extracted devices carry pre_layout=0, which shortens the overlap."""
+    gates, drains, cards = devices_on(schematic_devices(schematic), net, corner, pre_layout)
+    if not drains:
+        raise HandCalcError(f"{schematic}: net {net} has no driver")
 
     gate = sum(oxide_capacitance(cards[device.model]) * device.width * device.length for device in gates)
     overlap = sum(2 * overlap_capacitance(cards[device.model], device.width) for device in drains)
@@ -308,16 +312,9 @@ def dynamic_node_load(corner="tt", wiring=0.0, pre_layout=1, net=DYNAMIC_NET, ag
     Drains and sources on the net add their junction and the overlap to their gate, and gates on it
     their oxide and both overlaps. Nets in against move the other way, so an overlap to them counts twice.
     """
-    devices = schematic_devices(schematic, cell)
-    gates = [device for device in devices if device.gate == net]
-    drains = [device for device in devices if net in (device.drain, device.source) and device.gate != net]
+    gates, drains, cards = devices_on(schematic_devices(schematic, cell), net, corner, pre_layout)
     if not drains:
         raise HandCalcError(f"{schematic}: no drain of {cell} is on net {net}")
-
-    cards = {}
-    for device in gates + drains:
-        if device.model not in cards:
-            cards[device.model] = model_card(device.model, corner, pre_layout)
 
     def sides(*nets):
         return sum(2 if other in against else 1 for other in nets)

@@ -23,6 +23,19 @@ a corner, writes the Verilog models with delays from those files, and places and
 `make test` runs the test suite and then the sign-off. CI runs the same two commands through `.ci/run`, which also
 installs missing tools from Debian and prints the time of every step.
 
+## Cells
+
+| Cell | Function | Width | Datasheet |
+|---|---|---|---|
+| `lipipe_bias` | sets VBN and VBP for the delay cells | 11 sites, 5.28 um | `doc/datasheets/lipipe_bias.rst` |
+| `lipipe_cdly` | CLKD follows CLK after the starved delay | 11 sites, 5.28 um | `doc/datasheets/lipipe_cdly.rst` |
+| `lipipe_doenor2_1` | DOE NOR2, Y = !(A \| B) while CLK and CLKD are high | 17 sites, 8.16 um | `doc/datasheets/lipipe_doenor2_1.rst` |
+| `lipipe_doenor4_1` | DOE NOR4, Y = !(A \| B \| C \| D) likewise | 17 sites, 8.16 um | `doc/datasheets/lipipe_doenor4_1.rst` |
+
+Every cell is 3.78 um high and abuts the kit's `sg13g2_stdcell` rows. The rest of the central set (the Domino OR4,
+the entry and exit latches and the demonstrator block) and the later cells are listed in `signoff/pending` until
+they are built.
+
 ## Tools the project needs
 
 | Tool | Used for |
@@ -83,3 +96,6 @@ correct transistor, and with a tap and a larger gate pad added by the caller all
 Since the compactor cannot draw our row and the single devices need the same taps and pads that our own drawing adds
 anyway, lipipe takes only the layer numbers and rule values from c4m-pdk-ihpsg13g2 (in `lipipe/rules.py`). The
 template, the devices, placement and wiring are drawn with `klayout.db`, so every shape in a cell comes from one place.
+Transistors are drawn on device rows (`lipipe/rows.py`). A generator lists a row's straps and gates by the names in
+the cell's CDL, so the widths, lengths and finger counts come from the schematic, and the row spaces, shares and
+contacts them by the kit's rules and refuses a finger that sits between the wrong nets.

@@ -1,13 +1,18 @@
 # Routed block
 
 This folder holds the block that OpenROAD-flow-scripts places and routes with our row cells on the `ihp-sg13g2`
-platform. For now it is `cdly_line`, one `lipipe_bias` driving VBN and VBP of ten `lipipe_cdly` in series. The
-demonstrator's chains will join it as a second design that shares `config.mk` and the Tcl hooks.
+platform. For now it is `cdly_line`, one `lipipe_bias` driving VBN and VBP of ten `lipipe_cdly` in series, with a
+`lipipe_doenor4_1` and a `lipipe_doenor2_1` so that every drawn cell is placed and routed. Each DOE gate takes CLK
+from the line and CLKD from the delay cell that this CLK feeds, and its unused inputs are tied low by a kit
+`sg13g2_tielo`. The block shows that the cells route and pass the sign-off's DRC and LVS, and it is not a working
+chain. The demonstrator's chains will join it as a second design that shares `config.mk` and the Tcl hooks.
 
 | Port | Direction | Use |
 |---|---|---|
-| `CLK` | input | clock into the first delay cell |
+| `CLK` | input | clock into the first delay cell and the NOR4 |
+| `A` | input | input A of the NOR4 |
 | `CLKD` | output | CLKD of the tenth delay cell |
+| `Y` | output | Y of the NOR2, whose A is the NOR4's Y |
 
 ## Running the flow
 
@@ -27,8 +32,13 @@ of `block/` has changed. To try another Liberty file, remove the stamp first, fo
 
 The netlist is read through `SYNTH_NETLIST_FILES`, so synthesis only copies it. The nets are marked do-not-touch
 before the floorplan, because the chain netlist is later written from this Verilog and the routed block's
-parasitics, and a buffer added by the flow would break that match. The flow therefore ends with the eleven
+parasitics, and a buffer added by the flow would break that match. The flow therefore ends with the fourteen
 instances of the Verilog plus the platform's fill and decap cells.
+
+The clock in `cdly_line.sdc` is virtual. Every lipipe stage takes its own clock net, and with the clock on the CLK
+port CTS treated the DOE gate's CLK pin, which has no Liberty yet, as a sink and tried to buffer a net that is kept
+as drawn. The top Makefile empties `build/block` before each run, because ORFS keeps its KLayout technology file,
+with the LEF list of its first run, and a cell added later then landed in the final GDS with the wrong transform.
 
 ## Where the block differs from the platform
 
