@@ -85,8 +85,53 @@ on the two cores. Each arc job simulated 65 points, the 5 x 5 grid and 40 midpoi
 point. Inside ``signoff run`` the checks shared the two cores, so the times in its ``report.json`` overlap. They
 were about 60 s each for routed, logic, arcs and spec, 57 s for abutment and 43 s for the DRC of the two cells.
 
+Third run, with the DOE gates
+-----------------------------
+
+Commit ``e8e8eb7`` was run in the same way. It adds ``lipipe_doenor2_1`` and ``lipipe_doenor4_1`` drawn on device
+rows, ``lipipe_cdly`` redrawn on them, the antenna areas in the LEF, the ``pulse``, ``pulse_single``,
+``doe_timing`` and ``doe_hold`` benches and both DOE gates in the routed block. The run ended in ``SIGNOFF OPEN``
+with exit 0.
+
+.. list-table:: Steps of ``.ci/run``
+   :header-rows: 1
+
+   * - Step
+     - Planned on 2 cores
+     - Measured (s)
+   * - tools (checks only, nothing was missing)
+     -
+     - 1
+   * - install Python packages into ``.venv``
+     - 2 min
+     - 43
+   * - cells: layouts, LEF and ``signoff extract`` of four cells
+     - 3 min (with extraction)
+     - 10
+   * - characterisation at ``tt`` and ``ss``, with the Verilog models
+     - 7 min
+     - 38
+   * - place and route of the block
+     - 6 min
+     - 117
+   * - pytest, 314 tests
+     - 2 min
+     - 33
+   * - ``signoff run``
+     - 25 min (with the block)
+     - 90
+   * - sum of the steps
+     - 45 min
+     - 332
+
+Place and route took 41 s more than in the second run, because the block now holds two DOE gates and a tie cell
+beside the delay line, and the flow starts from an empty work area. Inside ``signoff run`` the checks shared the
+two cores, so the times in its ``report.json`` overlap. The longest were spec with the four DOE benches and the
+bias bench at both corners (88 s, the hold bench also at 25 and 125 C), logic (63 s, with 20 and 80 vectors for
+the two gates), abutment of four cells (63 s), arcs (45 s), routed (45 s) and the DRC of four cells (23 s).
+
 Not yet in the run
 ------------------
 
-The DOE and Domino gates, the latches, the chain, pulse and hold benches and the faults come with later steps of
+The Domino gate, the latches, the chain bench, the Liberty of the DOE gates and the faults come with later steps of
 the build order. The block will grow into the demonstrator, so the place and route and routed lines will grow too.
