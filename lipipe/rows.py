@@ -8,87 +8,16 @@ the columns by the kit's rules, draws diffusion, gates and contacts, and checks
 that each finger sits between the nets its device connects.
 """
 
-import pathlib
-import re
 from dataclasses import dataclass
 
 from lipipe import template
+from lipipe.schematic import Device
 
 JUNCTION = "-"
-SUFFIXES = {"u": 1.0, "n": 1e-3, "p": 1e-6}
 
 
 class RowError(ValueError):
     pass
-
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    model: str
-    w: float
-    l: float
-    fingers: int
-
-    @property
-    def band(self):
-        if "nmos" in self.model:
-            return "nmos"
-        if "pmos" in self.model:
-            return "pmos"
-        raise RowError(f"device {self.name} has model {self.model}, neither NMOS nor PMOS")
-
-    @property
-    def finger_width(self):
-        return round(self.w / self.fingers, 4)
-
-
-# schematic
-
-def _length(text, where):
-    match = re.fullmatch(r"([0-9.eE+-]+)([unp]?)", text)
-    if not match:
-        raise RowError(f"{where}: cannot read '{text}' as a length")
-    value = float(match.group(1))
-    return round(value * SUFFIXES[match.group(2)] if match.group(2) else value * 1e6, 4)
-
-
-def read_devices(cdl_path, cell):
-    """The MOS devices of one subcircuit, by name."""
-    lines = pathlib.Path(cdl_path).read_text().splitlines()
-    devices, inside = {}, False
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].upper()
-        if head == ".SUBCKT":
-            inside = len(words) > 1 and words[1] == cell
-            continue
-        if head == ".ENDS":
-            inside = False
-            continue
-        if not inside or not head.startswith("M"):
-            continue
-        where = f"{cdl_path}:{number}"
-        if len(words) < 6:
-            raise RowError(f"{where}: a device needs drain, gate, source, bulk and model")
-        params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-        for key in ("w", "l"):
-            if key not in params:
-                raise RowError(f"{where}: {words[0]} has no {key}=")
-        if int(params.get("m", "1")) != 1:
-            raise RowError(f"{where}: {words[0]} has m={params['m']}; rows draw fingers, so use ng")
-        devices[words[0]] = Device(
-            name=words[0], drain=words[1], gate=words[2], source=words[3], model=words[5],
-            w=_length(params["w"], where), l=_length(params["l"], where),
-            fingers=int(params.get("ng", "1")))
-    if not devices:
-        raise RowError(f"{cdl_path}: no devices in {cell}")
-    return devices
 
 
 def check_drawn(devices, *rows):
@@ -228,6 +157,9 @@ class Rows:
                 if self._kind(item) != "gate":
                     continue
                 device = self.devices[item]
+                if device.multiplier != 1:
+                    raise RowError(f"{self.canvas.name}: {item} has m={device.multiplier:g}; "
+                                   f"rows draw fingers, so use ng")
                 if device.band != band:
                     raise RowError(f"{self.canvas.name}: {item} is {device.band} but listed on the {band} band")
                 count[item] = count.get(item, 0) + 1

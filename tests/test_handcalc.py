@@ -175,7 +175,7 @@ def schematic_variant(folder, old, new):
 def test_garbled_footer_width(tmp_path):
     footer = "MNF FOOT CLK VSS VSS sg13_lv_nmos m=1 w="
     schematic = schematic_variant(tmp_path, footer, footer + "1.7x")
-    with pytest.raises(handcalc.HandCalcError, match="not a SPICE number"):
+    with pytest.raises(handcalc.HandCalcError, match="is not a number"):
         handcalc.dynamic_node_load(schematic=schematic)
 
 

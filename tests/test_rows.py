@@ -3,7 +3,8 @@ import pytest
 from conftest import CASES
 from lipipe import template
 from lipipe.draw import Canvas
-from lipipe.rows import JUNCTION, RowError, Rows, check_drawn, read_devices
+from lipipe.rows import JUNCTION, RowError, Rows, check_drawn
+from lipipe.schematic import SchematicError, read_devices
 
 PAIR = CASES / "rows_pair.cdl"
 
@@ -27,13 +28,19 @@ def test_devices_read(devices):
 
 
 @pytest.mark.parametrize("case, cell, words", [
-    ("rows_garbled.cdl", "rows_garbled", "cannot read 'wide'"),
-    ("rows_multiplied.cdl", "rows_multiplied", "use ng"),
-    ("rows_pair.cdl", "nokit", "no devices"),
+    ("rows_garbled.cdl", "rows_garbled", "'wide' is not a number"),
+    ("rows_pair.cdl", "nokit", "no .SUBCKT nokit"),
+    ("no_such_file.cdl", "rows_pair", "no schematic at"),
 ])
 def test_bad_schematic(case, cell, words):
-    with pytest.raises(RowError, match=words):
+    with pytest.raises(SchematicError, match=words):
         read_devices(CASES / case, cell)
+
+
+def test_multiplier_refused():
+    devices = read_devices(CASES / "rows_multiplied.cdl", "rows_multiplied")
+    with pytest.raises(RowError, match="use ng"):
+        Rows(canvas(), devices, ["VSS", "MN1", "Y"], [None] * 3, 1.0)
 
 
 # spacing by the kit's rules

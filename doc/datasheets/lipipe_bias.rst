@@ -16,7 +16,7 @@ the slow corner much as the discharge current of a footed NMOS stack does (*Desi
 section Checked and not a fault), so ΔCLK grows at least as fast as the dynamic gates' discharge between ``tt`` and
 ``ss``. The ``lipipe_cdly`` datasheet compares the two. Finding D2 in section Review of the first cells of the same
 review shows that the current also follows the PMOS diode and the supply, so that ΔCLK fell below the discharge at
-other corners. The reference is to be redesigned with ΔCLK tracking.
+other corners. The reference is to be redesigned with ΔCLK tracking (pending row ``plan:review:dclk_tracking``).
 
 .. list-table:: Devices
    :header-rows: 1

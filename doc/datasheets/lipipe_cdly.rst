@@ -284,7 +284,8 @@ corners.
 Two corners are not enough to show tracking. Finding D2 of *Design review of the architecture*, section Review of the
 first cells, found the falling ΔCLK below NOD's fall to 10% of VDD at ``sf`` and at cold corners, because the bias
 reference follows the PMOS diode and the supply and not the NMOS path of the gate. The bias reference and this window
-are therefore to be done again with ΔCLK tracking (pending row ``plan:review:dclk_window``).
+are therefore to be done again with ΔCLK tracking (pending rows ``plan:review:dclk_window`` and
+``plan:review:dclk_tracking``).
 
 Timing views
 ------------

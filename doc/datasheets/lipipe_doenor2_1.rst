@@ -243,7 +243,7 @@ how far NOD and Y fall below VDD. The rows allow 0.12 V.
 The fast corner was not simulated in sign-off. The configured corners are ``tt`` and ``ss`` (finding R8), while
 finding D6 places the keeper's worst case at ``ff`` with 125 C, where the pull-down network leaks most. The hold rows
 at ``ff`` wait for the fast corner to join the corners, and a pending row keeps them open until then. We ran the
-hold deck by hand at ``ff`` 1.32 V 125 C (see `Runs`_). NOD fell by 25.6 mV on the schematic and by 25.5 mV on the
+hold deck outside the sign-off at ``ff`` 1.32 V 125 C (see `Runs`_). NOD fell by 25.6 mV on the schematic and by 25.5 mV on the
 extracted netlist, and Y by less than 0.1 mV, well within the 0.12 V of the rows.
 
 The bench has a weakness at ``ss`` 25 C. In a schematic study of the NOR4 with the keeper removed, NOD collapsed
@@ -294,7 +294,7 @@ threshold and the stack current are the NOR4's, since MPI, MNI, MNA and MNF have
      - 0.715, 0.114
      - 0.613, 0.096
 
-.. list-table:: t_dis by hand against ngspice (our run, see `Runs`_)
+.. list-table:: t_dis from the hand calculation against ngspice (our run, see `Runs`_)
    :header-rows: 1
 
    * - Part

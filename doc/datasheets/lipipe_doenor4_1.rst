@@ -243,7 +243,7 @@ it from the CDL. The ``doe_hold`` bench precharges the gate, raises CLK and, 0.5
 The fast corner was not simulated in sign-off. The configured corners are ``tt`` and ``ss`` (finding R8), while
 finding D6 places the keeper's worst case at ``ff`` with 125 C, where the pull-down network leaks most. The hold rows
 at ``ff`` wait for the fast corner to join the corners, and a pending row keeps them open until then. We ran the
-hold deck by hand at ``ff`` 1.32 V 125 C (see `Runs`_). NOD fell by 50.7 mV on the schematic and by 50.6 mV on the
+hold deck outside the sign-off at ``ff`` 1.32 V 125 C (see `Runs`_). NOD fell by 50.7 mV on the schematic and by 50.6 mV on the
 extracted netlist, and Y by less than 0.1 mV. That is about 3.5 times the droop at ``tt`` 125 C, and it stays
 within the 0.12 V of the rows.
 
@@ -303,7 +303,7 @@ edge, and a current that rises linearly from CLK's 50% point costs a quarter of 
      - 50
      - 50
 
-.. list-table:: t_dis by hand against ngspice (our run, see `Runs`_)
+.. list-table:: t_dis from the hand calculation against ngspice (our run, see `Runs`_)
    :header-rows: 1
 
    * - Part

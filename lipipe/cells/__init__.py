@@ -24,6 +24,6 @@ def build(name):
     return get(name).build(**CELLS[name][1])
 
 
-def schematic(name):
+def schematic_path(name):
     """Path of a cell's CDL schematic."""
     return pathlib.Path(__file__).resolve().parents[2] / "cells" / f"{name}.cdl"

@@ -10,8 +10,9 @@ the low track and VBP on the high track.
 
 from lipipe import template
 from lipipe.draw import Canvas
-from lipipe.rows import Rows, check_drawn, read_devices
-from lipipe.cells import schematic
+from lipipe.rows import Rows, check_drawn
+from lipipe.schematic import read_devices
+from lipipe.cells import schematic_path
 
 NAME = "lipipe_cdly"
 SITES = 11
@@ -63,7 +64,7 @@ def build():
     width = SITES * template.SITE_WIDTH
     canvas = Canvas(NAME, width)
     canvas.frame()
-    devices = read_devices(schematic(NAME), NAME)
+    devices = read_devices(schematic_path(NAME), NAME)
 
     # columns, placed so that CLK's gate lands on a Metal2 track
     trial = Rows(Canvas(NAME, width), devices, NMOS, PMOS, 0.0, spread=SPREAD)

@@ -12,8 +12,9 @@ halves where the two sections meet.
 from lipipe import template
 from lipipe.draw import Canvas
 from lipipe.rules import rules as canvas_rules
-from lipipe.rows import JUNCTION, Rows, check_drawn, read_devices
-from lipipe.cells import schematic
+from lipipe.rows import JUNCTION, Rows, check_drawn
+from lipipe.schematic import read_devices
+from lipipe.cells import schematic_path
 
 INPUTS = "ABCDEFGH"
 
@@ -106,7 +107,7 @@ def metal2_column(canvas, x, y1, y2, grow=None):
 
 def build(inputs):
     cell = name(inputs)
-    devices = read_devices(schematic(cell), cell)
+    devices = read_devices(schematic_path(cell), cell)
     nmos, pmos, keep = bank(inputs)
     letters = INPUTS[:inputs]
     low, high = template.track("low"), template.track("high")

@@ -20,6 +20,7 @@ from dataclasses import dataclass
 
 from lipipe import kit
 from lipipe.characterise import measure, ngspice
+from lipipe.schematic import SchematicError, read_devices
 
 EPSILON_0 = 8.8541878128e-12
 
@@ -143,18 +144,6 @@ def source_drain_extension(device):
 
 # netlists
 
-@dataclass(frozen=True)
-class Device:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    model: str
-    width: float  # times m
-    length: float
-    fingers: int = 1
-
-
 def subcircuit_lines(path, cell):
     """Lines of one .subckt, continuation lines joined."""
     path = pathlib.Path(path)
@@ -183,22 +172,10 @@ def subcircuit_lines(path, cell):
 
 
 def schematic_devices(path=SCHEMATIC, cell=CELL):
-    devices = []
-    for words in subcircuit_lines(path, cell):
-        if not words[0].upper().startswith("M"):
-            continue
-        sizes = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
-        if "w" not in sizes or "l" not in sizes:
-            raise HandCalcError(f"{path}: device {words[0]} has no w or l")
-        multiplier = spice_number(sizes.get("m", "1"))
-        fingers = sizes.get("ng", "1")
-        if not fingers.isdigit() or int(fingers) < 1:
-            raise HandCalcError(f"{path}: device {words[0]} has ng={fingers}")
-        devices.append(Device(words[0], words[1], words[2], words[3], words[5],
-                              multiplier * spice_number(sizes["w"]), spice_number(sizes["l"]), int(fingers)))
-    if not devices:
-        raise HandCalcError(f"{path}: {cell} has no devices")
-    return devices
+    try:
+        return list(read_devices(path, cell).values())
+    except SchematicError as error:
+        raise HandCalcError(str(error)) from None
 
 
 def find_device(devices, name, path):
