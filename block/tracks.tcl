@@ -1,10 +1,12 @@
-# routing tracks, the platform's except Metal3
+# routing tracks, the platform's except Metal2 and Metal3
 
 # Metal3 follows the kit's technology LEF (0.42 um from y = 0) instead of the platform's 0.48 um.
 # A row is nine of these pitches, so the VBN and VBP pins stay on a track in every row and flip
 # as long as the core starts on the grid (check_grid.tcl makes sure).
+# Metal2 follows the kit's 0.48 um too instead of the platform's 0.42 um, because our signal pins
+# cover a track of that grid and the core starts on a whole site.
 make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.48
-make_tracks Metal2 -x_offset 0.0 -x_pitch 0.42 -y_offset 0.0 -y_pitch 0.42
+make_tracks Metal2 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.48
 make_tracks Metal3 -x_offset 0.0 -x_pitch 0.42 -y_offset 0.0 -y_pitch 0.42
 make_tracks Metal4 -x_offset 0.0 -x_pitch 0.42 -y_offset 0.0 -y_pitch 0.42
 make_tracks Metal5 -x_offset 0.0 -x_pitch 3.48 -y_offset 0.0 -y_pitch 0.48

@@ -44,7 +44,10 @@ with the LEF list of its first run, and a cell added later then landed in the fi
 
 The platform's `make_tracks.tcl` puts Metal3 on a 0.48 um pitch, which does not divide the 3.78 um row. We use
 `tracks.tcl` instead, with Metal3 at the kit's 0.42 um, so VBN and VBP lie on a track in every row and in flipped
-rows. Two hooks hold this in place. After the floorplan, `check_grid.tcl` places every Metal3 pin of every lipipe
+rows. The same file puts Metal2 at the kit's 0.48 um instead of the platform's 0.42 um, because every signal pin of
+our cells covers a vertical Metal2 track of the 0.48 um grid and the core starts on a whole site. On the block of
+commit f2cd102 the detailed router found 497 via access points on the 55 cell pins with the platform's Metal2
+tracks and 511 with ours, and both runs ended with no violation. Two hooks hold this in place. After the floorplan, `check_grid.tcl` places every Metal3 pin of every lipipe
 cell in every row and both flips and stops the flow if one misses a track. After detailed routing,
 `report_access.tcl` prints each VBN and VBP access point into the route log and stops the flow if one lies off a
 track. With the platform's tracks, 8 of the 22 bias access points were off the grid.
