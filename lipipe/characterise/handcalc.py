@@ -20,17 +20,17 @@ from dataclasses import dataclass
 
 from lipipe import kit
 from lipipe.characterise import measure, ngspice
+from lipipe.cells import schematic_path
 from lipipe.schematic import SchematicError, read_devices
 
 EPSILON_0 = 8.8541878128e-12
 
-SCHEMATICS = pathlib.Path(__file__).resolve().parents[2] / "cells"
-SCHEMATIC = SCHEMATICS / "lipipe_cdly.cdl"
+SCHEMATIC = schematic_path("lipipe_cdly")
 CELL = "lipipe_cdly"
 NET = "S1"
 
 DOE_CELL = "lipipe_doenor4_1"
-DOE_SCHEMATIC = SCHEMATICS / f"{DOE_CELL}.cdl"
+DOE_SCHEMATIC = schematic_path(DOE_CELL)
 DYNAMIC_NET = "NOD"
 FOOTER = "MNF"
 INPUT = "MNA"
