@@ -7,6 +7,7 @@ import sys
 from lipipe import cells
 from lipipe.characterise import run as characteriser
 from lipipe.characterise.constraints import ConstraintError
+from lipipe.characterise.corners import CornerError
 from lipipe.characterise.doe import DoeError
 from lipipe.characterise.liberty import LibertyError
 from lipipe.lef import LefError, write_lef
@@ -74,7 +75,7 @@ def main(argv=None):
         print(f"lipipe: {error.args[0]}", file=sys.stderr)
         return 2
     except (LefError, LibertyError, OSError, characteriser.CharacteriseError, DoeError,
-            ConstraintError) as error:
+            ConstraintError, CornerError) as error:
         print(f"lipipe: {error}", file=sys.stderr)
         return 2
     return 0

@@ -479,7 +479,7 @@ def main(argv=None):
 
     try:
         record = read_figures(args.reference / "figures.json")
-        corners = corner_list.read_corners()
+        corners = reference.compared_corners()
         entries = gather(args.doe_lib, record, args.reference, args.lef, corners, args.reference / "handcalc")
     except (CompareError, corner_list.CornerError, kit.KitError) as error:
         print(f"compare: {error}", file=sys.stderr)

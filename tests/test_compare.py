@@ -207,6 +207,18 @@ def test_kit_library_at_its_corner():
         compare.check_conditions(library, slow)
 
 
+def test_comparison_stays_at_tt_and_ss():
+    """The configuration adds ff, which the comparison's table and the kit's Liberty names leave out."""
+    assert "ff" in [corner.name for corner in corners.read_corners()]
+    assert [corner.name for corner in reference.compared_corners()] == ["tt", "ss"]
+    assert sorted(compare.KIT_LIBERTY) == sorted(reference.COMPARED)
+
+
+def test_comparison_without_one_of_its_corners():
+    with pytest.raises(corners.CornerError, match="has no corner ss, which the comparison"):
+        reference.compared_corners(CASES / "corners_tt_only.toml")
+
+
 @pytest.mark.parametrize("differences", [[-12.0, 5.0], [5.0, -12.0]])
 def test_largest_difference_in_both_orders(differences):
     assert compare.largest_difference(differences) == -12.0
@@ -283,7 +295,7 @@ def test_missing_doe_delays_are_listed(tmp_path):
     if record is None:
         pytest.fail("build/reference/figures.json missing; run python -m lipipe.characterise.reference first")
     entries = compare.gather(tmp_path / "none", record, ROOT / "build" / "reference", ROOT / "lef",
-                             corners.read_corners(), tmp_path / "stack")
+                             reference.compared_corners(), tmp_path / "stack")
     text, missing = compare.document(entries, record)
     assert any("no Liberty at" in reason for _, reason in missing)
     assert isinstance(entries["rise"][(compare.DOE, "tt")], compare.Missing)

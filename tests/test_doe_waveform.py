@@ -258,8 +258,8 @@ def test_missing_netlist(tmp_path, monkeypatch):
 
 
 def test_unknown_corner(tmp_path):
-    with pytest.raises(doe_waveform.WaveformError, match="no corner ff"):
-        doe_waveform.main(["--corner", "ff", "--run", str(tmp_path / "run"), "--output", str(tmp_path / "out")])
+    with pytest.raises(doe_waveform.WaveformError, match="no corner sf"):
+        doe_waveform.main(["--corner", "sf", "--run", str(tmp_path / "run"), "--output", str(tmp_path / "out")])
 
 
 # plot

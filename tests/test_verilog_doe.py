@@ -10,7 +10,7 @@ from lipipe import signoff_vectors
 from lipipe.characterise import liberty
 from lipipe.characterise.library import CELLS
 from lipipe.signoff_vectors import CYCLE, doe_vectors
-from lipipe.verilog import DOE_GATES, MODELS, NO_DELAYS, doe_inputs, doe_specify, write_verilog
+from lipipe.verilog import CORNERS, DOE_GATES, MODELS, NO_DELAYS, doe_inputs, doe_specify, write_verilog
 
 NOR2 = "lipipe_doenor2_1"
 NOR4 = "lipipe_doenor4_1"
@@ -187,16 +187,26 @@ def test_unknown_levels(models, tmp_path, case, vectors, expected):
 @pytest.mark.parametrize("name", sorted(DOE_GATES))
 def test_written_with_delays(models, name):
     text = models[name].read_text()
-    assert "with delays from lipipe_tt.lib and lipipe_ss.lib" in text.splitlines()[0]
+    assert "with delays from lipipe_ff.lib, lipipe_tt.lib and lipipe_ss.lib" in text.splitlines()[0]
     assert text.count("\tspecify\n") == 1
     assert NO_DELAYS not in text
 
 
 def test_delay_cell_keeps_its_delays(models):
     text = models["lipipe_cdly"].read_text()
-    assert "with delays from lipipe_tt.lib and lipipe_ss.lib" in text.splitlines()[0]
+    assert "with delays from lipipe_ff.lib, lipipe_tt.lib and lipipe_ss.lib" in text.splitlines()[0]
     assert re.search(r"\(CLK => CLKD\) = \([\d.:]+, [\d.:]+\);", text)
     assert NO_DELAYS not in text
+
+
+def test_writer_without_the_fast_corner(tmp_path):
+    """tt and ss alone do not make a model, since min comes from ff."""
+    for corner in ("tt", "ss"):
+        shutil.copy(CASES / f"verilog_doenor2_{corner}.lib", tmp_path / f"lipipe_{corner}.lib")
+    with pytest.raises(liberty.LibertyError, match=r"^no Liberty at \S+/lipipe_ff.lib; the models take min:typ:max "
+                                                  "from ff, tt, ss, so run make lib first$"):
+        write_verilog(tmp_path / "out", tmp_path)
+    assert not (tmp_path / "out").exists()
 
 
 def test_both_gates_compile_together(models, tmp_path):
@@ -213,10 +223,11 @@ def test_input_count_out_of_range(count):
 
 
 # DOE specify block, from a NOR2 Liberty whose entries step by 10 ps along the input transition
-# and 1 ps along the other index, so a neighbour of the middle entry differs in the last digits
+# and 1 ps along the other index, so a neighbour of the middle entry differs in the last digits.
+# Each middle entry differs between ff, tt and ss, so that two corners swapped show.
 
 def case_libraries():
-    return {corner: liberty.parse((CASES / f"verilog_doenor2_{corner}.lib").read_text()) for corner in ("tt", "ss")}
+    return {corner: liberty.parse((CASES / f"verilog_doenor2_{corner}.lib").read_text()) for corner in CORNERS}
 
 
 def specify_lines(libraries):
@@ -240,28 +251,28 @@ def set_middle(library, pin, related, timing_type, kind, value):
 def test_specify_takes_the_middle_entries():
     assert specify_lines(case_libraries()) == [
         "specify",
-        "(CLKD => Y) = (0.061:0.061:0.091, 0.051:0.051:0.081);",
-        "(A => Y) = (0.071:0.071:0.111);",
-        "(B => Y) = (0.073:0.073:0.113);",
-        "(CLK => Y) = (0.041:0.041:0.061);",
-        "$setuphold (posedge CLK, negedge A, -0.02:-0.02:-0.03, 0.056:0.056:0.076);",
-        "$hold (negedge CLK, posedge A, -0.014:-0.014:-0.024);",
-        "$setup (posedge A, posedge CLKD, 0.031:0.031:0.041);",
-        "$setuphold (posedge CLK, negedge B, -0.018:-0.018:-0.028, 0.058:0.058:0.078);",
-        "$hold (negedge CLK, posedge B, -0.012:-0.012:-0.022);",
-        "$setup (posedge B, posedge CLKD, 0.033:0.033:0.043);",
+        "(CLKD => Y) = (0.041:0.061:0.091, 0.031:0.051:0.081);",
+        "(A => Y) = (0.051:0.071:0.111);",
+        "(B => Y) = (0.053:0.073:0.113);",
+        "(CLK => Y) = (0.021:0.041:0.061);",
+        "$setuphold (posedge CLK, negedge A, -0.01:-0.02:-0.03, 0.046:0.056:0.076);",
+        "$hold (negedge CLK, posedge A, -0.004:-0.014:-0.024);",
+        "$setup (posedge A, posedge CLKD, 0.021:0.031:0.041);",
+        "$setuphold (posedge CLK, negedge B, -0.008:-0.018:-0.028, 0.048:0.058:0.078);",
+        "$hold (negedge CLK, posedge B, -0.002:-0.012:-0.022);",
+        "$setup (posedge B, posedge CLKD, 0.023:0.033:0.043);",
         "endspecify",
     ]
 
 
 @pytest.mark.parametrize("changes, line", [
     ([("A", "CLK", "setup_rising", "fall_constraint", 0.007)],
-     "$setuphold (posedge CLK, negedge A, 0.007:0.007:-0.03, 0.056:0.056:0.076);"),
+     "$setuphold (posedge CLK, negedge A, -0.01:0.007:-0.03, 0.046:0.056:0.076);"),
     ([("A", "CLK", "setup_rising", "fall_constraint", 0.012), ("A", "CLK", "hold_rising", "fall_constraint", -0.006)],
-     "$setuphold (posedge CLK, negedge A, 0.012:0.012:-0.03, -0.006:-0.006:0.076);"),
-    ([("B", "CLK", "hold_falling", "rise_constraint", 0.009)], "$hold (negedge CLK, posedge B, 0.009:0.009:-0.022);"),
+     "$setuphold (posedge CLK, negedge A, -0.01:0.012:-0.03, 0.046:-0.006:0.076);"),
+    ([("B", "CLK", "hold_falling", "rise_constraint", 0.009)], "$hold (negedge CLK, posedge B, -0.002:0.009:-0.022);"),
     ([("B", "CLKD", "setup_rising", "rise_constraint", -0.004)],
-     "$setup (posedge B, posedge CLKD, -0.004:-0.004:0.043);"),
+     "$setup (posedge B, posedge CLKD, 0.023:-0.004:0.043);"),
 ])
 def test_limit_of_the_other_sign(changes, line):
     libraries = case_libraries()
@@ -270,7 +281,7 @@ def test_limit_of_the_other_sign(changes, line):
     assert line in specify_lines(libraries)
 
 
-@pytest.mark.parametrize("corner, hold", [("tt", 0.056), ("ss", 0.076)])
+@pytest.mark.parametrize("corner, hold", [("ff", 0.046), ("tt", 0.056), ("ss", 0.076)])
 @pytest.mark.parametrize("margin", [0.0001, 0])
 def test_falling_input_window(corner, hold, margin):
     """A falling input's setup of minus its hold leaves no window, and one 0.1 ps later does."""
@@ -283,7 +294,7 @@ def test_falling_input_window(corner, hold, margin):
             specify_lines(libraries)
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("pin, related, timing_type, message", [
     ("Y", "CLKD", "falling_edge", "0 falling_edge groups on Y related to CLKD"),
     ("Y", "B", "combinational", "0 combinational groups on Y related to B"),
@@ -305,6 +316,31 @@ def test_repeated_arc():
     pin_group.groups.append(table_group(libraries["ss"], "A", "CLK", "setup_rising"))
     with pytest.raises(liberty.LibertyError, match="^ss: .* has 2 setup_rising groups on A related to CLK"):
         specify_lines(libraries)
+
+
+@pytest.mark.parametrize("position, corner", list(enumerate(CORNERS)))
+@pytest.mark.parametrize("pin, related, timing_type, kind, pattern", [
+    ("Y", "CLKD", "rising_edge", "cell_rise", r"\(CLKD => Y\) = \(([^,]+), "),
+    ("Y", "CLKD", "falling_edge", "cell_fall", r"\(CLKD => Y\) = \([^,]+, ([^)]+)\);"),
+    ("Y", "B", "combinational", "cell_fall", r"\(B => Y\) = \(([^)]+)\);"),
+    ("A", "CLK", "hold_rising", "fall_constraint", r"\$setuphold \(posedge CLK, negedge A, [^,]+, ([^)]+)\);"),
+    ("B", "CLKD", "setup_rising", "rise_constraint", r"\$setup \(posedge B, posedge CLKD, ([^)]+)\);"),
+])
+def test_each_corner_fills_its_place(position, corner, pin, related, timing_type, kind, pattern):
+    """min comes from ff, typ from tt and max from ss: a value changed in one file moves that place alone."""
+    libraries = case_libraries()
+    before = re.search(pattern, "\n".join(specify_lines(libraries))).group(1).split(":")
+    set_middle(libraries[corner], pin, related, timing_type, kind, 0.777)
+    after = re.search(pattern, "\n".join(specify_lines(libraries))).group(1).split(":")
+    assert after == [("0.777" if place == position else value) for place, value in enumerate(before)]
+
+
+def test_delay_min_is_the_ff_file():
+    """The files' own middle entries of CLKD to Y rising, 41, 61 and 91 ps, stand as min:typ:max."""
+    entries = {corner: liberty.timing_table(library, NOR2, "Y", "CLKD", "cell_rise", "rising_edge").lookup(0.08, 0.005)
+               for corner, library in case_libraries().items()}
+    assert entries == pytest.approx({"ff": 0.041, "tt": 0.061, "ss": 0.091})
+    assert "(CLKD => Y) = (0.041:0.061:0.091, 0.031:0.051:0.081);" in specify_lines(case_libraries())
 
 
 def test_missing_table():
@@ -360,6 +396,7 @@ endmodule
 
 
 @pytest.mark.parametrize("corner, changes", [
+    ("min", ["2.041 Y=1", "4.031 Y=0", "7.041 Y=1", "8.051 Y=0"]),
     ("typ", ["2.061 Y=1", "4.051 Y=0", "7.061 Y=1", "8.071 Y=0"]),
     ("max", ["2.091 Y=1", "4.081 Y=0", "7.091 Y=1", "8.111 Y=0"]),
 ])

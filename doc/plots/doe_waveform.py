@@ -270,7 +270,7 @@ def main(argv=None):
 
     corners = {corner.name: corner for corner in read_corners()}
     if options.corner not in corners:
-        raise WaveformError(f"no corner {options.corner}; the limits name {', '.join(corners)}")
+        raise WaveformError(f"no corner {options.corner}; the configuration names {', '.join(corners)}")
     corner = corners[options.corner]
     netlists = [EXTRACTED / f"{cell}.spice" for cell in CELLS]
     missing = [str(path) for path in netlists if not path.is_file()]

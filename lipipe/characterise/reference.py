@@ -1,7 +1,7 @@
 """The kit's sg13g2_nor4_1, characterised by our own characteriser so that it can stand beside the DOE NOR4.
 
 The kit cell is extracted by `signoff extract` as our cells are, and runs through the same CellRun and
-run_jobs at every corner of the limits file, with its ports read from the kit's CDL. This module also
+run_jobs at tt and ss, with its ports read from the kit's CDL. This module also
 runs the energy bench on both gates and a leakage deck of the DOE gate, and leaves their figures beside
 the kit cell's Liberty under build/reference, where lipipe.compare reads them.
 """
@@ -37,6 +37,10 @@ ENERGY_BENCH = ROOT / "benches" / "energy_nor4.sp"
 ENERGY_NETLISTS = ("lipipe_bias", "lipipe_cdly", DOE_CELL, KIT_CELL_NAME)
 ENERGY_FIGURES = ("doe_supply_fj", "doe_supply_early_fj", "doe_supply_late_fj", "kit_supply_fj", "dly_supply_fj",
                   "bias_power_uw", "clk_doe_fj", "clk_dly_fj", "clkd_doe_fj", "a_doe_fj", "a_kit_fj")
+
+# The comparison stays at tt and ss, the limits file's corners, although the configuration adds ff: its
+# table, document and tests are written for these two, and lipipe.compare names the kit's Liberty of each.
+COMPARED = ("tt", "ss")
 
 # The bench's two halves must agree this closely, or start-up has not died away.
 STEADY_SHARE = 0.01
@@ -101,6 +105,16 @@ def macro_area(lef_text, cell):
         return float(match.group(1)) * float(match.group(2))
     except ValueError:
         raise ReferenceRunError(f"MACRO {cell} of the kit's LEF has SIZE {match.group(1)} BY {match.group(2)}") from None
+
+
+def compared_corners(path=corner_list.CONFIG):
+    """The corners of COMPARED, in its order, from the configuration."""
+    corners = {corner.name: corner for corner in corner_list.read_corners(path)}
+    missing = [name for name in COMPARED if name not in corners]
+    if missing:
+        raise corner_list.CornerError(f"the configuration has no corner {' or '.join(missing)}, "
+                                      "which the comparison with the kit cell needs")
+    return [corners[name] for name in COMPARED]
 
 
 class KitCellRun(CellRun):
@@ -268,7 +282,7 @@ def run_label():
 
 def run_reference(out_dir=BUILD, netlist_dir=BUILD / "extracted", workers=2, corners=None):
     out_dir = pathlib.Path(out_dir)
-    corners = corners or corner_list.read_corners()
+    corners = corners or compared_corners()
     start = time.monotonic()
     libraries = characterise_kit_cell(out_dir, netlist_dir, out_dir / "runs", workers, corners)
     characterised = time.monotonic() - start

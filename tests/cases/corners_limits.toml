@@ -1,0 +1,17 @@
+# A limits file as the locked one writes its corners, for tests/test_corners.py
+kind = "cells"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 25
+
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 1.08
+temp = 125
+res = "wcs"
+cap = "wcs"

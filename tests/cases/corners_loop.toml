@@ -1,0 +1,2 @@
+# includes itself
+include = "tests/cases/corners_loop.toml"
