@@ -308,6 +308,8 @@ class Group:
     arguments: list
     attributes: dict = field(default_factory=dict)
     groups: list = field(default_factory=list)
+    # A complex attribute such as fanout_length can repeat, and attributes keeps only its last values.
+    occurrences: dict = field(default_factory=dict)
 
     def find(self, kind, argument=None):
         return [group for group in self.groups
@@ -381,6 +383,7 @@ def parse(text):
                     group.groups.append(body(Group(name, values)))
                 else:
                     group.attributes[name] = values
+                    group.occurrences.setdefault(name, []).append(values)
                     if position < len(stream) and stream[position][1] == ";":
                         take(";")
             else:
