@@ -43,6 +43,12 @@ PIN_SLACK = PIN_HALF - 0.105
 # keeper, on the outer edge of the PMOS band above the inputs
 KEEPER = ["NOD", "MPK", "VDD"]
 
+# CLKD's Via1 landing, on the Metal1 track of the kit's 0.42 um grid (the one
+# Metal3 uses) above the high track. A landing on the high track itself stands on
+# an input's Metal2 track closer than Metal2 space to that input's Via1, and the
+# router then finds no access pattern.
+CLKD_LANDING = template.track_y(5)
+
 # KB reaches the keeper's gate on this height, between the CLKD pin and NOD's
 # wire over the PMOS band
 KB_Y = 2.34
@@ -180,7 +186,14 @@ def build(inputs):
     rows.pad("MPD2", "high", shift=JOG)
     nand, _ = static.pad("MNN1", "high")
     wire(canvas, [(first, high), (nand, high)])
-    canvas.pin("CLKD", "Metal1", nod_pmos[-1] + 0.26, high - 0.08, last_bank + 0.08, high + 0.14)
+    clkd_left = nod_pmos[-1] + 0.26
+    canvas.pin("CLKD", "Metal1", clkd_left, high - 0.08, last_bank + 0.08, high + 0.14)
+
+    # tab up to the landing on the first Metal2 track over the pin
+    landing_half = canvas.rules.via1_size / 2 + canvas.rules.via1_metal1_endcap
+    clkd_track = ((clkd_left + landing_half) // template.METAL2_PITCH + 1) * template.METAL2_PITCH
+    canvas.pin("CLKD", "Metal1", clkd_track - landing_half, high - 0.08, clkd_track + landing_half,
+               CLKD_LANDING + landing_half)
 
     # KB: Metal2 across the band, then under the keeper to its gate
     kb = static.strap("nmos", "KB")
