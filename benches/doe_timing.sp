@@ -57,12 +57,20 @@ xth4n th4 th4 0 0 sg13_lv_nmos w=0.3u l=0.13u
 .meas tran nor4_precharge_ps param='(nor4_nod_high_s - nor4_clkd_fall_s)*1e12'
 
 * NOD capacitance, the gate's supply charge over NOD's swing in that precharge
-* The window opens 150 ps after CLK falls, when the series nodes have charged and
-* before CLKD falls, and closes before CLK rises again. It needs ΔCLK above 150 ps.
-.meas tran nor2_precharge_q integ i(vdd2) from=6.9n to=7.95n
-.meas tran nor4_precharge_q integ i(vdd4) from=6.9n to=7.95n
-.meas tran nor2_nod_start_v find v(xnor2.nod) at=6.9n
-.meas tran nor4_nod_start_v find v(xnor4.nod) at=6.9n
+* Each gate's supply current is integrated only while its CLKD is low after CLK falls at
+* 6.75 ns, so the series nodes, which CLK recharges first, stay out of the charge whatever
+* ΔCLK is. The window closes before CLK rises again. Each integrator has a resistor for a
+* DC path, whose time constant is far beyond the run.
+bq2 0 q2 i = (time > 6.7n && v(clkd2) < {vdd/2}) ? i(vdd2) : 0
+bq4 0 q4 i = (time > 6.7n && v(clkd4) < {vdd/2}) ? i(vdd4) : 0
+cq2 q2 0 1
+cq4 q4 0 1
+rq2 q2 0 1e12
+rq4 q4 0 1e12
+.meas tran nor2_precharge_q find v(q2) at=7.95n
+.meas tran nor4_precharge_q find v(q4) at=7.95n
+.meas tran nor2_nod_start_v find v(xnor2.nod) when v(clkd2)='vdd/2' fall=1 td=6.7n
+.meas tran nor4_nod_start_v find v(xnor4.nod) when v(clkd4)='vdd/2' fall=1 td=6.7n
 .meas tran nor2_nod_end_v find v(xnor2.nod) at=7.95n
 .meas tran nor4_nod_end_v find v(xnor4.nod) at=7.95n
 .meas tran nor2_nod_cap_ff param='-nor2_precharge_q/(nor2_nod_end_v - nor2_nod_start_v)*1e15'

@@ -89,9 +89,9 @@ Findings
      - The fast corner leaks about 45 times more than the slow one at 125 C, so a keeper sized at ``ss`` is not
        sized at the leakage worst case.
      - Minor
-     - No fix. The locked corners are ``tt`` and ``ss``, so the noise stress of R1 sizes the keeper instead.
-     - The ``keeper_hold`` row of R1, and a line in each datasheet saying that the fast corner was not simulated.
-       The datasheets come with step 6.
+     - The locked corners are ``tt`` and ``ss``, so the noise stress of R1 sizes the keeper. Our own configuration
+       has since added ``ff``, and finding D6 runs the DOE keeper there at 125 C.
+     - The ``keeper_hold`` row of R1, and the ``doe_keeper_hold`` rows at ``ff`` of D6.
 
 
 Second review
@@ -185,30 +185,39 @@ brings its test.
        flip-flop pipeline with two NOR2 a stage reaches 2.07 and 1.34 GHz, so the library was slower than static
        logic.
      - Serious
-     - ΔCLK is the least delay that stays above t_dis with a margin, about 60 ps at ``tt`` and 90 ps at ``ss`` for a
-       speed-sized gate (*lipipe architecture*, section Two-phase timing).
-     - A spec row on the extracted DOE gate with its own delay cell, and the chain's highest rate in the sweeps
-       (step 6). Comes with step 2, after the DOE gates, when ΔCLK is brought down to t_dis plus its margin.
+     - ΔCLK is the least delay that keeps 12 ps above the NOR4's t_dis at every corner, supply and temperature. The
+       delay cell has one starved stage, and ΔCLK is 84 ps at ``tt``, 134 ps at ``ss`` and 58 ps at ``ff`` with a
+       NOR4 on CLKD.
+     - Fixed with ΔCLK tracking (step 2). ``dclk_margin_rise`` and ``dclk_margin_fall`` bound the margin on the
+       extracted NOR4 with its own delay cell and bias, ``dclk_rise_tt`` keeps ΔCLK at or under 100 ps at ``tt``,
+       and ``doe_rate_tt``, ``doe_rate_ss`` and ``doe_rate_ff`` require the estimated chain rate (2.65, 1.75 and
+       3.96 GHz) to beat the static rival of each corner, timed by ``python -m lipipe.rival`` (2.08, 1.33 and
+       3.11 GHz). The chain's measured rate comes with the sweeps (step 6).
    * - D2
      - The reference NMOS of ``lipipe_bias`` (MNREF) ran in its linear region with its drain at the PMOS diode's
        voltage, so its current followed the PMOS and the supply and not the dynamic node. Measured against NOD's
        fall to 10% of VDD, the falling ΔCLK had a margin of -26 ps at ``sf`` 1.2 V 25 C, -79 ps at ``sf`` 1.08 V
        125 C, -46 ps at ``ss`` 1.08 V -40 C and -0.4 ps at ``ff`` 1.32 V -40 C.
      - Serious
-     - The reference current follows the footed NMOS path of a DOE gate, and the fast corner joins the project's
-       corners.
-     - A row of ΔCLK's margin over t_dis at -40, 25 and 125 C and at 1.08, 1.2 and 1.32 V on every corner, the same
-       row with 30 mismatch samples at ``tt``, and our own bench at ``sf`` and ``fs``. Comes with step 2, with ΔCLK
-       tracking at every corner and the fast corner.
+     - The reference is a scaled copy of the DOE footer and input with their gates at VDD, and the delay cell's
+       pull-down is the same kind of stack. The fast corner ``ff`` joins our configuration, with Liberty for every
+       cell.
+     - Fixed with ΔCLK tracking (step 2). The margin rows run at -40, 25 and 125 C and at 1.08, 1.2 and 1.32 V on
+       ``tt``, ``ss`` and ``ff``, with a least margin of 15.4 ps rising and 14.2 ps falling.
+       ``dclk_margin_mismatch`` and ``dclk_margin_sigma`` run 30 mismatch samples at ``tt``, and ``make sweep``
+       runs the same points at ``sf`` and ``fs`` and fails on a negative margin (least 15.7 ps). Note that the
+       margin is now taken to the keeper threshold, which is t_dis, and not to 10% of VDD as in the finding.
    * - D3
      - Ten delay cells on one bias switched in the same phase, each coupling 1 fF of clock onto VBN and VBP. VBN
        moved 223 mV peak to peak and the rising ΔCLK fell by 20% at ``tt``. At ``sf`` 1.08 V 125 C it fell to
        319 ps, below that corner's t_dis of 322 ps.
      - Serious
-     - The bias cell's decoupling and the number of delay cells it serves per phase are sized together and stated
-       in the datasheet.
-     - A spec row with that many extracted delay cells switching at once. Comes with step 2, with ΔCLK tracking and
-       the sizing of the decoupling.
+     - One bias serves up to sixteen delay cells in each phase. The starvers copy four times the reference, so that
+       the switch in series shares the control of the current and a moving bias moves ΔCLK little. The decoupling
+       of the first design is kept, because four times as much moved the margin by under 1 ps in the sizing study.
+     - Fixed with ΔCLK tracking (step 2). ``dclk_margin_shared_rise`` and ``dclk_margin_shared_fall`` run sixteen
+       extracted delay cells and gates on one bias on the same edge, with 1 fF from the clock to each bias net per
+       cell, and require 8 ps at every corner. The rising margin moved by 3.3 ps at ``tt`` with VBN moving 215 mV.
    * - D4
      - In ``lipipe_cdly`` the CLK and CLKD pins covered no vertical Metal2 track, and the internal net R1 crossed the
        cell on Metal2. That closed about eight Metal2 tracks over a cell that sits beside every DOE gate, and the
@@ -232,6 +241,37 @@ brings its test.
        ``ff`` 1.32 V 125 C. The keeper's worst case is the fast corner when hot, which R8 left out.
      - Minor
      - The keeper hold rows also run at ``ff`` with 125 C.
-     - In part by the ``doe_keeper_hold`` rows of both gates at 25 and 125 C on ``tt`` and ``ss``, which came with
-       the DOE gates (step 2). The same rows at ``ff`` come with ΔCLK tracking in step 2, which adds the fast
-       corner (pending row ``plan:review:keeper_fast_corner``).
+     - Fixed with the fast corner (step 2). The ``doe_keeper_hold`` rows of both gates run at 25 and 125 C on
+       ``tt``, ``ss`` and ``ff``. At ``ff`` and 125 C the NOR4's NOD drooped 50.6 mV and the NOR2's 25.5 mV,
+       against the 0.12 V bound.
+
+
+Review of the DOE gates
+-----------------------
+
+The DOE gates, their Liberty and the redrawn delay cell were checked by runs made outside the project on commit
+195f15e. One of its findings had to be mended before the delay cell's redesign could route, and it is kept here. The
+others are still to be taken up with the repairs of the DOE gates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or why there is none
+     - Covered by
+   * - E1
+     - In a block with two of each DOE gate at placement density 0.8, the detailed router found no access pattern for
+       either NOR2 (DRT-0087, then DRT-0085), in one flipped and one unflipped row. After the delay cell grew by a
+       site, ``cdly_line`` placed both DOE gates in flipped rows and stopped in the same way.
+     - Serious
+     - CLKD's only Via1 landing was on the Metal2 track of input B (and of C and D in the NOR4), less than a Metal2
+       space from that input's landing, so no pattern could serve both. CLKD has a second pin box up to the Metal1
+       track at 2.10 um. The block's Metal1 tracks follow the kit's technology LEF, 0.42 um from y = 0, so every row
+       and flip sees the same tracks inside a cell.
+     - The router's pin access alone, run on the placed ``cdly_line`` with both gates moved to an unflipped and a
+       flipped row, mirrored and not, at two places each: all eight passed, and all eight failed before.
+       ``test_clkd_landing_clear_of_other_pins`` in ``tests/test_cells.py`` checks the landing, and ``cdly_line``
+       routes with no violation. The routed block with every row cell in all four orientations is not built yet.

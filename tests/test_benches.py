@@ -60,3 +60,45 @@ def test_deck_without_the_variant(tmp_path):
     empty.write_text("title only\n.end\n")
     with pytest.raises(ValueError, match="no devices"):
         variant_devices(empty)
+
+
+# keeper threshold copies
+
+THRESHOLD_BENCHES = ("dclk_margin.sp", "shared_bias.sp")
+
+
+def threshold_copy(path):
+    """W and L in um of the deck's keeper-threshold pair, by device type."""
+    sizes = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 6 and words[0].lower() in ("xthp", "xthn"):
+            values = dict(word.split("=") for word in words[6:] if "=" in word)
+            sizes[words[5]] = tuple(float(values[key].rstrip("u")) for key in ("w", "l"))
+    if sorted(sizes) != ["sg13_lv_nmos", "sg13_lv_pmos"]:
+        raise ValueError(f"{path}: no keeper-threshold pair xthp and xthn")
+    return sizes
+
+
+def keeper_inverter(schematic=SCHEMATIC):
+    devices = read_devices(schematic, "lipipe_doenor4_1")
+    return {devices[name].model: (devices[name].w, devices[name].l) for name in ("MPI", "MNI")}
+
+
+@pytest.mark.parametrize("bench", THRESHOLD_BENCHES)
+def test_threshold_copy_follows_the_keeper_inverter(bench):
+    assert threshold_copy(ROOT / "benches" / bench) == keeper_inverter()
+
+
+def test_threshold_copy_with_another_size(tmp_path):
+    changed = tmp_path / "dclk_margin.sp"
+    changed.write_text((ROOT / "benches" / "dclk_margin.sp").read_text()
+                       .replace("xthn th th 0 0 sg13_lv_nmos w=0.3u", "xthn th th 0 0 sg13_lv_nmos w=0.35u"))
+    assert threshold_copy(changed) != keeper_inverter()
+
+
+def test_deck_without_a_threshold_copy(tmp_path):
+    empty = tmp_path / "dclk_margin.sp"
+    empty.write_text("title only\n.end\n")
+    with pytest.raises(ValueError, match="no keeper-threshold pair"):
+        threshold_copy(empty)

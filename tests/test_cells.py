@@ -3,11 +3,13 @@ import shutil
 import subprocess
 import sys
 
+import klayout.db as db
 import pytest
 
-from conftest import ROOT, SCHEMATICS
+from conftest import DBU, ROOT, SCHEMATICS
 from lipipe import cells, template
 from lipipe.lef import read_pininfo
+from lipipe.rules import rules
 from lipipe.verilog import MODELS, write_verilog
 
 RAILS = ("VDD", "VSS")
@@ -37,6 +39,94 @@ def test_cell_builds_with_its_ports(built, name):
     assert canvas.name == name
     assert template.check_width(canvas.width) >= 1
     assert sorted(canvas.pins) == sorted(read_pininfo(SCHEMATICS / f"{name}.cdl", name))
+
+
+
+# Via1 landings of the DOE gates
+
+def landing_spans(region, x):
+    """Lowest and highest Via1 landing on Metal1, as (bottom, top) in database units, in each piece
+    of region that holds one centred on x, with the landing either way round."""
+    r = rules()
+    sizes = [(r.via1_size / 2 + r.via1_metal1_enclosure, r.via1_size + 2 * r.via1_metal1_endcap),
+             (r.via1_size / 2 + r.via1_metal1_endcap, r.via1_size + 2 * r.via1_metal1_enclosure)]
+    spans = []
+    if region.is_empty():
+        return spans
+    bbox = region.bbox()
+    for half, height in sizes:
+        half, height = round(half / DBU), round(height / DBU)
+        strip = db.Region(db.Box(x - half, bbox.bottom, x + half, bbox.top))
+        blocked = db.Region()
+        for gap in (strip - region).each():
+            blocked.insert(db.Box(x - half, gap.bbox().bottom, x + half, gap.bbox().top))
+        for piece in (strip - blocked).each():
+            box = piece.bbox()
+            if box.height() >= height:
+                spans += [(box.bottom, box.bottom + height), (box.top - height, box.top)]
+    return spans
+
+
+def clear_landing(spans, others, space):
+    """Whether one of spans stands at least space from some span of each list in others."""
+    return any(all(any(bottom - other_top >= space or other_bottom - top >= space
+                       for other_bottom, other_top in other) for other in others)
+               for bottom, top in spans)
+
+
+def pin_region(*boxes):
+    result = db.Region()
+    for box in boxes:
+        result.insert(db.DBox(*box).to_itype(DBU))
+    return result.merged()
+
+
+# Two pins 0.21 um wide on the track at x = 0.48 um, each holding a landing 0.29 um high.
+@pytest.mark.parametrize("first, second, clear", [
+    ((1.00, 1.29), (1.50, 1.79), True),
+    ((1.00, 1.29), (1.49, 1.78), False),
+    ((1.50, 1.79), (1.00, 1.29), True),
+    ((1.49, 1.78), (1.00, 1.29), False),
+    ((1.00, 1.80), (2.00, 2.29), True),
+], ids=["apart", "one grid short", "apart reversed", "one grid short reversed", "far end of a tall pin"])
+def test_clear_landing_at_metal2_space(first, second, clear):
+    space = round(rules().metal2_space / DBU)
+    spans = [landing_spans(pin_region((0.375, low, 0.585, high)), 480) for low, high in (first, second)]
+    assert all(spans)
+    assert clear_landing(spans[0], [spans[1]], space) is clear
+    assert clear_landing(spans[1], [spans[0]], space) is clear
+
+
+def test_no_landing_is_never_clear():
+    space = round(rules().metal2_space / DBU)
+    narrow = pin_region((0.40, 1.00, 0.56, 1.60))
+    assert landing_spans(narrow, 480) == []
+    assert landing_spans(db.Region(), 480) == []
+    assert not clear_landing([], [[(1000, 1290)]], space)
+    assert not clear_landing([(1000, 1290)], [[]], space)
+
+
+# CLKD's landings on the high track once stood closer than Metal2 space to the inputs' landings on
+# the same Metal2 tracks, and the detailed router found no access pattern (DRT-0085) in any row.
+@pytest.mark.parametrize("name", ["lipipe_doenor2_1", "lipipe_doenor4_1"])
+def test_clkd_landing_clear_of_other_pins(built, name):
+    canvas = built(name).canvas
+    pins = {}
+    for net, shapes in canvas.pins.items():
+        for metal, box in shapes:
+            if metal == "Metal1" and net not in RAILS:
+                pins.setdefault(net, []).append(box)
+    clkd = pin_region(*pins.pop("CLKD"))
+    others = [pin_region(*boxes) for boxes in pins.values()]
+    assert others
+    space = round(rules().metal2_space / DBU)
+    pitch = round(template.METAL2_PITCH / DBU)
+    clear = []
+    for x in range(0, round(canvas.width / DBU) + 1, pitch):
+        crowded = [spans for spans in (landing_spans(other, x) for other in others) if spans]
+        if clear_landing(landing_spans(clkd, x), crowded, space):
+            clear.append(x * DBU)
+    assert clear, f"{name}: every Via1 landing of CLKD crowds another pin's landing on its Metal2 track"
 
 
 # Verilog
@@ -90,6 +180,16 @@ def test_verilog_without_liberty(tmp_path):
                              "--lib", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 2
     assert "no Liberty at" in result.stderr
+
+
+def test_verilog_without_the_fast_corner(tmp_path):
+    for corner in ("tt", "ss"):
+        shutil.copy(ROOT / "lib" / f"lipipe_{corner}.lib", tmp_path)
+    result = subprocess.run([sys.executable, "-m", "lipipe", "verilog", str(tmp_path / "out"),
+                             "--lib", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert f"no Liberty at {tmp_path / 'lipipe_ff.lib'};" in result.stderr
+    assert "lipipe_tt.lib" not in result.stderr and "lipipe_ss.lib" not in result.stderr
 
 
 BENCH = """\

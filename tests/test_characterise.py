@@ -14,7 +14,7 @@ from lipipe.verilog import middle_entry
 CDLY = cell_list.CELLS["lipipe_cdly"]
 PORTS = list(read_pininfo(ROOT / "cells" / "lipipe_cdly.cdl", "lipipe_cdly"))
 EXTRACTED = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("lipipe_cdly", "lipipe_bias")]
-COMMITTED = {corner: ROOT / "lib" / f"lipipe_{corner}.lib" for corner in ("tt", "ss")}
+COMMITTED = {corner: ROOT / "lib" / f"lipipe_{corner}.lib" for corner in ("ff", "tt", "ss")}
 TWO_POINTS = CASES / "characterise_arc_two_points.out"
 
 
@@ -30,36 +30,9 @@ def typical():
 
 
 def committed(corner):
+    if not COMMITTED[corner].is_file():
+        pytest.fail(f"{COMMITTED[corner].relative_to(ROOT)} missing; write it with make lib and commit it to lib/")
     return liberty.parse(COMMITTED[corner].read_text())
-
-
-# corners
-
-def test_corners_of_the_limits_file():
-    found = {corner.name: corner for corner in corners.read_corners()}
-    assert found["tt"] == corners.Corner("tt", "tt", 1.2, 25.0)
-    assert found["ss"] == corners.Corner("ss", "ss", 1.08, 125.0)
-    assert found["ss"].models == "mos_ss"
-
-
-def test_missing_limits_file(tmp_path):
-    with pytest.raises(corners.CornerError, match="no limits file"):
-        corners.read_corners(tmp_path / "lipipe.limits.toml")
-
-
-@pytest.mark.parametrize("text, message", [
-    ("[[corner]\nname = 'tt'", "is not TOML"),
-    ("kind = 'cells'", "names no corner"),
-    ("[[corner]]\nname = 'tt'\nprocess = 'tt'\nvdd = 1.2", "has no temp"),
-    ("[[corner]]\nname = 'tt'\nprocess = 'nokit'\nvdd = 1.2\ntemp = 25", "which the kit's MOS library does not name"),
-    ("[[corner]]\nname = 'tt'\nprocess = 'tt'\nvdd = 12\ntemp = 25", "not a thin-oxide supply"),
-    ("[[corner]]\nname = 'tt'\nprocess = 'tt'\nvdd = 1.2\ntemp = 25\n" * 2, "names a corner twice"),
-])
-def test_garbled_limits_file(tmp_path, text, message):
-    path = tmp_path / "lipipe.limits.toml"
-    path.write_text(text)
-    with pytest.raises(corners.CornerError, match=message):
-        corners.read_corners(path)
 
 
 # bends
@@ -219,7 +192,10 @@ def test_lookup_just_past_each_table_limit(x, y):
 def test_committed_liberty_round_trip():
     library = committed("tt")
     table = liberty.timing_table(library, "lipipe_cdly", "CLKD", "CLK", "cell_rise")
-    assert (len(table.index_1), len(table.index_2)) == (len(CDLY.slews), len(CDLY.loads))
+
+    # A bend in the table adds points to the first grid and takes none away.
+    assert all(any(math.isclose(value, index) for index in table.index_1) for value in CDLY.slews)
+    assert all(any(math.isclose(value, index) for index in table.index_2) for value in CDLY.loads)
     assert table.index_1[0] == CDLY.slews[0]
 
 
@@ -232,7 +208,7 @@ def first_rise_entry(text):
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.rsplit("}", 1)[0], "ends inside a group"),
     (lambda text: text.replace(first_rise_entry(text), "0.2x", 1), "no number"),
-    (lambda text: text.replace(f'"{first_rise_entry(text)}, ', '"', 1), "is not 5 x 5"),
+    (lambda text: text.replace(f'"{first_rise_entry(text)}, ', '"', 1), r"is not \d+ x \d+"),
     (lambda text: text.replace("library (lipipe_tt)", "libary (lipipe_tt)", 1), "starts with a library group"),
 ])
 def test_garbled_liberty_fails(edit, message):
@@ -254,9 +230,9 @@ def test_verilog_delays_are_the_middle_entries():
     assert match, "no specify delay for CLK to CLKD"
     rise, fall = ([float(value) for value in group.split(":")] for group in match.groups())
     for delays, kind in ((rise, "cell_rise"), (fall, "cell_fall")):
-        typ = middle_entry(liberty.timing_table(committed("tt"), "lipipe_cdly", "CLKD", "CLK", kind), CDLY)
-        slow = middle_entry(liberty.timing_table(committed("ss"), "lipipe_cdly", "CLKD", "CLK", kind), CDLY)
-        assert delays == pytest.approx([typ, typ, slow], abs=1e-4)
+        entries = [middle_entry(liberty.timing_table(committed(corner), "lipipe_cdly", "CLKD", "CLK", kind), CDLY)
+                   for corner in ("ff", "tt", "ss")]
+        assert delays == pytest.approx(entries, abs=1e-4)
 
 
 def test_middle_entry_missing_from_the_table():
@@ -266,10 +242,9 @@ def test_middle_entry_missing_from_the_table():
 
 
 def doe_entries(name, pin, related, timing_type, kind, point):
-    """The table's entry at point, read as a timer reads it, at tt (min and typ) and ss (max)."""
-    entries = [liberty.timing_table(committed(corner), name, pin, related, kind, timing_type).lookup(*point)
-               for corner in ("tt", "ss")]
-    return [entries[0], entries[0], entries[1]]
+    """The table's entry at point, read as a timer reads it, at ff (min), tt (typ) and ss (max)."""
+    return [liberty.timing_table(committed(corner), name, pin, related, kind, timing_type).lookup(*point)
+            for corner in ("ff", "tt", "ss")]
 
 
 def written_triples(text, pattern):
@@ -389,13 +364,13 @@ def liberty_energy(corner, kind, slew, load):
 def test_energy_against_cv2():
     """Each edge's internal energy against C·V² of the nets it charges, at the heaviest load.
 
-    A rising CLK charges R1 and CLKD's own capacitance from the supply, and a falling CLK
-    charges S1 and S2. The load's C·V² is taken out of the rising edge, so a load counted
-    twice or on the wrong edge is off by up to 43 fJ here, against 12 to 17 fJ.
+    A rising CLK lets S1 fall and charges CLKD's own capacitance from the supply, and a
+    falling CLK charges S1. The load's C·V² is taken out of the rising edge, so a load
+    counted twice or on the wrong edge is off by up to 43 fJ here.
     """
     netlist = extracted()[0]
     vdd = typical().vdd
-    charged = {"rise_power": ("R1", "CLKD"), "fall_power": ("S1", "S2")}
+    charged = {"rise_power": ("CLKD",), "fall_power": ("S1",)}
     estimates, tabled = {}, {}
     for kind, nets in charged.items():
         capacitance = sum(handcalc.node_load("tt", handcalc.wiring_capacitance(netlist, net=net), pre_layout=0,

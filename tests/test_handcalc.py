@@ -44,12 +44,15 @@ def test_first_stage_fall_against_ngspice(tmp_path):
 
     corner = typical_corner()
     log = ngspice.run(bench_deck(corner, EXTRACTED), tmp_path, name="bias", timeout=120)
-    figures = read_figures(log, ["s1_fall_ps", "bias_supply_ua"])
+    figures = read_figures(log, ["s1_fall_ps", "vbn_v"])
+    stack = handcalc.starved_stack(corner["process"], corner["temp"], corner["vdd"], figures["vbn_v"],
+                                   tmp_path / "stack")
 
     # Extracted devices carry pre_layout=0, so the estimate takes the card's post-layout overlap.
-    wiring = handcalc.wiring_capacitance(EXTRACTED[1])
-    load = handcalc.node_load(corner["process"], wiring=wiring, pre_layout=0)
-    estimate = handcalc.stage_delay(load, figures["bias_supply_ua"] * 1e-6, corner["vdd"])
+    load = handcalc.node_load(corner["process"], handcalc.wiring_capacitance(EXTRACTED[1]), pre_layout=0)
+    middle = handcalc.node_load(corner["process"], handcalc.wiring_capacitance(EXTRACTED[1], "N1"), pre_layout=0,
+                                net="N1")
+    estimate = handcalc.stage_delay(load, middle, stack, corner["vdd"], clock_edge(BENCH))
 
     handcalc.check_ratio(estimate, figures["s1_fall_ps"] * 1e-12)
 
@@ -203,10 +206,36 @@ def test_negative_delay():
         handcalc.check_ratio(80e-12, -100e-12)
 
 
-def test_no_bias_current():
-    load = handcalc.NodeLoad(gate=4e-15, overlap=1e-15, junction=1e-15, wiring=1e-15)
+DELAY_LOAD = handcalc.NodeLoad(gate=4e-15, overlap=1e-15, junction=1e-15, wiring=1e-15)
+MIDDLE_LOAD = handcalc.NodeLoad(gate=0.0, overlap=1e-15, junction=1e-15, wiring=0.0)
+
+
+def test_no_stack_current_in_the_delay_cell():
     with pytest.raises(handcalc.HandCalcError, match="must be positive"):
-        handcalc.stage_delay(load, 0.0, 1.2)
+        handcalc.stage_delay(DELAY_LOAD, MIDDLE_LOAD, handcalc.Starved(0.0, 0.2), 1.2, 40e-12)
+
+
+def test_stage_delay_takes_off_the_middle_node():
+    estimate = handcalc.stage_delay(DELAY_LOAD, MIDDLE_LOAD, handcalc.Starved(100e-6, 0.2), 1.2, 40e-12)
+    assert estimate == pytest.approx((7e-15 * 0.6 - 2e-15 * 0.2) / 100e-6 + 10e-12)
+
+
+def test_middle_node_larger_than_the_charge():
+    with pytest.raises(handcalc.HandCalcError, match="N1 holds more charge"):
+        handcalc.stage_delay(DELAY_LOAD, MIDDLE_LOAD, handcalc.Starved(100e-6, 2.2), 1.2, 40e-12)
+
+
+@pytest.mark.parametrize("vbn", [0.0, 1.2])
+def test_bias_outside_the_supply(vbn, tmp_path):
+    with pytest.raises(handcalc.HandCalcError, match="not between 0 and 1.2 V"):
+        handcalc.starved_stack("tt", 25, 1.2, vbn, tmp_path)
+
+
+def test_starved_stack_follows_the_bias(tmp_path):
+    low = handcalc.starved_stack("tt", 25, 1.2, 0.6, tmp_path / "low")
+    high = handcalc.starved_stack("tt", 25, 1.2, 0.8, tmp_path / "high")
+    assert 0 < low.current < high.current
+    assert all(0 < stack.middle < 1.2 for stack in (low, high))
 
 
 # wiring from the extracted netlist

@@ -491,9 +491,9 @@ def test_gate_areas_match_schematic(built, name):
 
 def test_delay_cell_gate_areas_by_hand():
     hand = schematic_gate_areas(SCHEMATICS / "lipipe_cdly.cdl", "lipipe_cdly")
-    assert hand["CLK"] == pytest.approx(1.12 * 0.13 + 0.74 * 0.13)
-    assert hand["VBN"] == pytest.approx(2 * 0.74 * 0.30)
-    assert hand["VBP"] == pytest.approx(2 * 1.12 * 0.30)
+    assert hand["CLK"] == pytest.approx(0.74 * 0.13 + 0.5 * 0.13)
+    assert hand["VBN"] == pytest.approx(4 * 0.74 * 0.30)
+    assert hand["VBP"] == pytest.approx(4 * 1.12 * 0.13)
 
 
 def drain_area(gds, cell_name, net):

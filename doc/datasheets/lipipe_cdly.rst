@@ -4,15 +4,23 @@ lipipe_cdly
 Design
 ------
 
-``lipipe_cdly`` makes the delayed clock CLKD of one DOE gate. It is two current-starved inverters, each followed by a
-plain inverter that restores a sharp edge, so CLKD has the polarity of CLK and arrives ΔCLK later. In each starved
-inverter an NMOS starver on VBN sits below the switching NMOS and a PMOS starver on VBP sits above the switching
-PMOS. The starvers are 0.30 µm long and have the sizes of the diodes in ``lipipe_bias``, so each copies the bias
-reference current 1:1.
+``lipipe_cdly`` makes the delayed clock CLKD of one DOE gate. It is one current-starved inverter followed by a
+restoring inverter, so CLKD has the polarity of CLK, arrives ΔCLK later and has a sharp edge. In the starved
+inverter an NMOS starver on VBN sits below the switching NMOS MN1 and a PMOS starver on VBP sits above the
+switching PMOS MP1.
 
-A rising CLK travels through two NMOS-starved falls, at S1 and S2. A falling CLK travels through two PMOS-starved
-rises. ΔCLK therefore has a rising and a falling value, and the two serve different conditions of the two-phase
-timing (see `Delay window`_).
+A rising CLK discharges S1 through MN1 and the NMOS starver in series. That is the same kind of stack as the
+footer and input that discharge a DOE gate's dynamic node NOD, a device on the clock over a device held on, and the
+starver's current is itself a copy of the replica of that stack in ``lipipe_bias``. The rising ΔCLK therefore
+follows the gate's discharge time t_dis from corner to corner, with temperature and with the supply. A falling CLK
+charges S1 through MP1 and the PMOS starver, which copies the same reference, so the falling ΔCLK follows it too.
+Both starvers copy four times the reference current (see ``lipipe_bias``), so that the switch in series shares the
+control of the current. That keeps ΔCLK short, which is what the library's speed rests on, and makes it less
+sensitive to the clock edges that couple into VBN and VBP.
+
+The first design had two starved stages and a reference that followed the PMOS and the supply. It gave ΔCLK =
+301 ps at ``tt`` and 523 ps at ``ss``, five times t_dis, which capped a two-phase chain below a static pipeline of
+kit flip-flops (*Design review of the architecture*, section Review of the first cells, findings D1 to D3).
 
 .. list-table:: Devices
    :header-rows: 1
@@ -20,18 +28,17 @@ timing (see `Delay window`_).
    * - Stage
      - Devices, W / L (µm)
      - Output
-   * - first starved inverter
-     - MPS1 1.12 / 0.30 on VBP, MP1 1.12 / 0.13, MN1 0.74 / 0.13, MNS1 0.74 / 0.30 on VBN
+   * - starved inverter
+     - MPS1 4.48 / 0.13 (four fingers) on VBP, MP1 0.74 / 0.13, MN1 0.50 / 0.13, MNS1 2.96 / 0.30 (four fingers)
+       on VBN
      - S1
-   * - first restoring inverter
-     - MPR1 1.12 / 0.13, MNR1 0.74 / 0.13
-     - R1
-   * - second starved inverter
-     - MPS2, MP2, MN2, MNS2 as in the first
-     - S2
-   * - output inverter
-     - MPR2 1.12 / 0.13, MNR2 0.74 / 0.13
+   * - restoring inverter
+     - MPR1 2.24 / 0.13, MNR1 1.48 / 0.13, two fingers each
      - CLKD
+
+MN1 and MP1 are narrower than the kit's smallest inverter, and that sets the margin below (see `Margin`_). The
+restoring inverter is twice the size of the first design's, because CLKD drives the NAND and the CLKD precharge
+devices of a DOE gate, about 8 fF with the wire, and a slow CLKD edge lengthens the gate's output delay t_out.
 
 Ports
 -----
@@ -64,16 +71,13 @@ Ports
 Layout
 ------
 
-The cell is 11 sites wide, 5.28 by 3.78 µm, and is drawn on device rows, so the device sizes come from the schematic
-and the rows place and contact them. The first starved inverter and the first restoring inverter share one diffusion
-and the rail strap between them. The second starved inverter and the output inverter each stand on a diffusion of
-their own to the right. In both starved inverters the starvers sit next to the rail strap and the switching devices
-next to the output, with the VBN gates contacted on the low Metal1 track between the rows and the VBP gates on the
-high one.
-
-The wiring stays on Metal1. S1 and R1 run over the PMOS band, at y = 2.72 µm, to the gates they drive, and S2 runs
-on the low track to the output inverter. No Metal2 crosses the cell. The only Metal2 is in the four Via1 to Via2
-stacks that bring VBN and VBP down from Metal3 to the starver gates.
+The cell is 12 sites wide, 5.76 by 3.78 µm, and is drawn on device rows, so the device sizes come from the
+schematic and the rows place and contact them. The four starver fingers of each band stand on the left between
+straps of N1 (or P1) and the rail, and N1 and P1 join over their bands. The switch MN1 and MP1 shares its poly column
+and stands on the last N1 and P1 straps, and the restoring inverter stands on its own diffusion to the right. The
+starvers' gates are split between the bands, VBN contacted on the low track and VBP on the high track, each joined
+along its track and brought up to its Metal3 track by one Via1 to Via2 stack. S1 runs on the high track to the first
+restoring finger, and a poly bar under the CLKD column joins the second. No Metal2 crosses the cell.
 
 .. list-table:: Pins and antenna areas in the LEF
    :header-rows: 1
@@ -82,380 +86,367 @@ stacks that bring VBN and VBP down from Metal3 to the starver gates.
      - Shape
      - Antenna area (µm²)
    * - CLK
-     - Metal1 on the contact of the shared MN1 and MP1 gate on the low track, widened down over the NMOS switch to
-       cover the vertical Metal2 track at x = 0.96 µm
-     - gate 0.2418, MN1 and MP1
+     - Metal1 on the contact of the switch gate on the low track, rising 0.43 µm into the band over the vertical
+       Metal2 track at x = 3.36 µm
+     - gate 0.1612, MN1 and MP1
    * - CLKD
-     - Metal1 on the output straps at x = 4.88 to 5.04 µm, with a tab on the high track over the Metal2 track at
-       x = 4.80 µm
-     - diffusion 0.6324, drains of MNR2 and MPR2
+     - Metal1 on the output straps, with a tab on the low track over the nearest Metal2 track
+     - diffusion 0.7068, drains of MNR1 and MPR1
    * - VBN
      - Metal3 track 3 of the row (y = 1.26 µm), full width
-     - gate 0.444 on Metal1 to Metal3, MNS1 and MNS2
+     - gate 0.888 on Metal1 to Metal3, MNS1
    * - VBP
      - Metal3 track 6 of the row (y = 2.52 µm), full width
-     - gate 0.672 on Metal1 to Metal3, MPS1 and MPS2
+     - gate 0.5824 on Metal1 to Metal3, MPS1
 
-VBN and VBP lie on the same tracks as the outputs of ``lipipe_bias``. The antenna areas let OpenROAD's antenna check
-see the gates behind CLK, VBN and VBP.
-
-This drawing fixes finding D4 of *Design review of the architecture*, section Review of the first cells, and the
-antenna areas fix finding D5. The first layout was 12 sites (5.76 µm) wide, CLK and CLKD covered no Metal2 track, and
-R1 crossed the cell on Metal2.
-``test_committed_signal_pins_cover_track`` in ``tests/test_lef.py`` checks that every signal pin of the committed
-LEF covers a track, and ``test_delay_cell_gate_areas_by_hand`` compares the gate areas with a count from the
-schematic. In ``signoff run`` on commit 7aaad27 the cell passed DRC, abutment, LVS (12 devices and 6 ports) and the
-LEF checks, and ``cdly_line``, a routed block with a bias cell, ten delay cells and the two DOE gates, passed LVS and
-DRC. The extraction of that run gave the cell 5.22 fF of wiring, 1.15 fF of it on S1.
+``test_delay_cell_gate_areas_by_hand`` in ``tests/test_lef.py`` compares the gate areas with a count from the
+schematic, and ``test_committed_signal_pins_cover_track`` checks that each signal pin covers a Metal2 track.
 
 Operation
 ---------
 
-The ``bias`` bench drives CLK at 400 MHz with 50 ps edges from one ``lipipe_bias`` and loads CLKD with 6 fF. That
-load stands for one DOE gate. Its NAND input and its CLKD precharge PMOS, at the kit's NOR4 sizes, took 6.2 fC on a
-0 to 1.2 V edge at ``tt``, which is 5.2 fF with the Miller charge, and a neighbour's wire adds about 1 fF. Delays run
-from 50% of CLK to 50% of CLKD in the second clock period.
+The ``bias`` bench drives CLK at 400 MHz with 50 ps edges from one ``lipipe_bias`` and loads CLKD with 6 fF. The
+``dclk_margin`` bench clocks a ``lipipe_doenor4_1`` with the cell's CLKD instead, loads Y with 11 fF (four DOE
+inputs and 5 fF of wire) and lets A be high in one cycle and low in the next, so the gate evaluates 0 and then 1.
+Delays run from 50% of CLK to 50% of CLKD in the second clock period.
 
-.. list-table:: Delay figures, extracted netlists of commit 7aaad27
+.. list-table:: Delay figures at the corners, ``signoff run`` of this change
    :header-rows: 1
 
    * - Figure
      - ``tt``
      - ``ss``
-     - ``ss`` / ``tt``
-   * - ΔCLK, rising edge (ps)
-     - 301.0
-     - 523.5
-     - 1.74
-   * - ΔCLK, falling edge (ps)
-     - 294.5
-     - 499.2
-     - 1.70
-   * - CLK rise to S1 fall (ps)
-     - 91.6
-     - 158.5
-     - 1.73
-   * - CLK fall to S1 rise (ps)
-     - 88.7
-     - 148.4
-     - 1.67
+     - ``ff``
+   * - ΔCLK rising, 6 fF on CLKD (ps)
+     - 82.7
+     - 132.4
+     - 56.9
+   * - ΔCLK falling, 6 fF on CLKD (ps)
+     - 90.0
+     - 138.6
+     - 60.9
+   * - ΔCLK rising, a NOR4 on CLKD (ps)
+     - 84.2
+     - 134.2
+     - 58.0
+   * - ΔCLK falling, a NOR4 on CLKD (ps)
+     - 88.6
+     - 136.0
+     - 60.2
+   * - CLK rise to S1 fall, 6 fF on CLKD (ps)
+     - 45.4
+     - 69.2
+     - 33.5
 
-On the schematic netlists ΔCLK was 298.3 and 507.1 ps on the rising edge and 294.5 and 487.2 ps on the falling edge
-(``tt`` and ``ss``), and S1 fell 87.3 ps after CLK at ``tt``. The extracted cell is slower than the schematic by up
-to 3%, at ``ss``. Its wiring adds load, while its devices carry the kit's post-layout setting (``pre_layout=0``),
-which shortens the overlap and charge lengths of the model cards. We have not separated the two effects.
+Margin
+------
 
-With a drawn ``lipipe_doenor4_1`` as its load instead of 6 fF, in the ``doe_timing`` bench, the rising ΔCLK was
-293.5 ps at ``tt`` and 510.8 ps at ``ss``, 2.5% below the ``bias`` bench. That bench also runs a second delay cell on
-the same bias, so the difference is not the load alone.
+ΔCLK must be long enough for NOD to fall past the keeper inverter's threshold before CLKD opens the NAND, or Y pulses
+high on a gate that evaluates 0, and no longer, because half a clock period must hold ΔCLK and the output stage. The
+figure we bound is the rising margin, ΔCLK less t_dis, both measured in the same run on the extracted NOR4 with its
+own delay cell and bias. The falling margin, the falling ΔCLK less t_dis, is how long a stage's Y stays valid into
+the next stage's evaluation before its own fall. The capture condition of *lipipe architecture*, section Two-phase
+timing, asks for t_dis plus a margin there and leaves the output stage's fall delay aside as extra, and we bound it
+in the same way.
 
-Delay window
-------------
+Both margins must stay at or above 12 ps at every corner, at -40, 25 and 125 C and at 1.08, 1.2 and 1.32 V. The
+12 ps are what two effects that the nominal runs leave out can take away, rounded up.
 
-ΔCLK must be long enough for the slowest dynamic node to fall, and short enough to leave room for the output stage
-and the precharge in half a period. The window below is for the thesis experiment, 400 MHz at 50% duty cycle and no
-skew, so half a period is 1250 ps (*lipipe architecture*, section Two-phase timing).
+* Mismatch. Over 30 samples of every device in the bias, delay cell and gate at ``tt``, the rising margin had a
+  standard deviation of 2.48 ps, so three standard deviations take 7.4 ps. We keep 8 ps for it.
+* A shared bias. Sixteen delay cells switching on the same edge of one bias, with the clock coupling described
+  under `Shared bias`_, shortened the rising margin by 3.3 ps at ``tt``. We keep 4 ps for it.
 
-Estimate behind the bounds
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+Both effects scale with the delays, so at the fast corner, where the margin is least, they take less than this,
+and at the slow corner, where they take more, the margin is twice as large. The sizes were then set so that the
+least margin of all 27 points holds the 12 ps with a little to spare. With MN1 at 0.74 µm and MP1 at 1.12 µm the
+least margin was 8.9 ps at ``ff``, 125 C and 1.32 V, and the present cell gives 15.4 ps (rising) and 14.2 ps
+(falling) there. The rows are ``dclk_margin_rise`` and ``dclk_margin_fall``.
 
-The bounds were set before the DOE gates were drawn, from ``benches/tdis_estimate.sp``. That deck is a footed
-dynamic NOR4 on the schematic, with every NMOS at the kit's ``sg13g2_nor4_1`` size (0.74 / 0.13 µm), every PMOS but
-the keeper at 1.12 / 0.13 µm, 2 fF of wiring on NOD, 4 fF on Y and an ideal CLKD. Its keeper is 0.30 or 0.60 µm wide
-and 0.13 µm long, and the bounds take the wider one. The figures that the bounds rest on are below. They describe
-that deck and not the drawn gates.
+.. table:: ΔCLK, t_dis and margin, ``signoff run`` of this change
 
-.. list-table:: DOE gate estimate behind the bounds, schematic, 0.60 µm keeper
+   ======  ========  =======  ==============  ==============  ==========  ================  ================
+   Corner  Temp (C)  VDD (V)  ΔCLK rise (ps)  ΔCLK fall (ps)  t_dis (ps)  Rise margin (ps)  Fall margin (ps)
+   ======  ========  =======  ==============  ==============  ==========  ================  ================
+   ``tt``  -40       1.08     107.4           114.1           71.1        36.3              43.0
+   ``tt``  -40       1.2      83.2            88.6            57.3        25.9              31.3
+   ``tt``  -40       1.32     68.4            72.9            48.4        19.9              24.4
+   ``tt``  25        1.08     106.1           111.5           69.9        36.2              41.6
+   ``tt``  25        1.2      84.2            88.6            57.7        26.5              30.9
+   ``tt``  25        1.32     70.4            74.0            49.6        20.8              24.4
+   ``tt``  125       1.08     106.4           107.1           73.5        32.9              33.6
+   ``tt``  125       1.2      87.4            88.2            62.2        25.1              25.9
+   ``tt``  125       1.32     74.7            75.5            54.4        20.3              21.1
+   ``ss``  -40       1.08     135.4           144.9           84.1        51.3              60.8
+   ``ss``  -40       1.2      100.6           108.0           66.2        34.4              41.8
+   ``ss``  -40       1.32     80.7            86.5            55.6        25.1              30.9
+   ``ss``  25        1.08     134.2           142.3           83.0        51.2              59.2
+   ``ss``  25        1.2      102.7           108.9           67.3        35.4              41.6
+   ``ss``  25        1.32     83.9            88.7            57.5        26.4              31.2
+   ``ss``  125       1.08     134.2           136.0           87.1        47.1              48.9
+   ``ss``  125       1.2      106.8           108.3           72.7        34.0              35.6
+   ``ss``  125       1.32     89.4            90.6            63.3        26.1              27.4
+   ``ff``  -40       1.08     85.8            89.3            60.3        25.5              29.0
+   ``ff``  -40       1.2      68.9            71.6            49.7        19.1              21.9
+   ``ff``  -40       1.32     58.0            60.2            42.6        15.4              17.6
+   ``ff``  25        1.08     85.3            87.4            59.9        25.4              27.5
+   ``ff``  25        1.2      69.9            71.5            50.3        19.5              21.2
+   ``ff``  25        1.32     59.7            61.0            43.7        16.0              17.3
+   ``ff``  125       1.08     86.5            84.9            63.8        22.8              21.1
+   ``ff``  125       1.2      73.0            71.6            54.7        18.2              16.9
+   ``ff``  125       1.32     63.6            62.4            48.2        15.4              14.2
+   ======  ========  =======  ==============  ==============  ==========  ================  ================
+
+ΔCLK over t_dis runs from 1.32 at ``ff``, 125 C and 1.32 V to 1.61 at ``ss``, -40 C and 1.08 V. The ratio falls as
+the supply rises at every corner and temperature, so the least margins lie at 1.32 V. At the three corners' own
+points Y rose no higher than 1.3 mV while the gate evaluated 0 (row ``doe_y_pulse_evaluating_0``).
+
+Cross corners
+~~~~~~~~~~~~~
+
+The sign-off knows only ``tt``, ``ss`` and ``ff``. At ``sf`` and ``fs`` the NMOS and PMOS part company, which is
+where the first design's reference failed. ``make sweep`` runs the same bench at those two corners and the same nine
+points and fails on a negative margin. Its report, ``doc/results/dclk_cross_corners.rst``, holds the whole table and
+names its run. The least rising margin there is 17.7 ps and the least falling margin 15.7 ps, both at ``sf``,
+125 C and 1.32 V, so the 12 ps hold at the cross corners too, although no row asks for it there.
+
+Mismatch
+~~~~~~~~
+
+``dclk_margin_mismatch`` runs the ``dclk_margin`` bench at ``tt`` with 30 mismatch samples and fixed seeds, and
+requires every sample to keep 12 ps. ``dclk_margin_sigma`` bounds the standard deviation at 2.7 ps, a third of the
+8 ps kept for mismatch.
+
+.. list-table:: Rising margin under mismatch at ``tt``, 30 samples, ``signoff run`` of this change
+   :header-rows: 1
+
+   * - Figure
+     - Value (ps)
+   * - nominal
+     - 26.5
+   * - mean of the samples
+     - 26.2
+   * - standard deviation
+     - 2.48
+   * - least sample
+     - 19.05
+   * - greatest sample
+     - 30.80
+
+Shared bias
+~~~~~~~~~~~
+
+One ``lipipe_bias`` serves up to sixteen delay cells in each clock phase. The ``shared_bias`` bench runs sixteen
+extracted delay cells on one bias, all on the same clock, each clocking its own extracted NOR4 that evaluates 0, and
+measures the first gate's margins. Besides the coupling inside the extracted cells, each cell adds 1 fF from its
+clock to VBN and 1 fF to VBP. That is our upper estimate for a clock wire on the Metal3 track beside a bias track
+along one cell pitch of about 10 µm. In the routed ``cdly_line`` block of this change, OpenROAD's extraction found
+0.14 fF between one clock net and VBN over the whole block, and none to VBP.
+
+.. list-table:: Sixteen cells on one bias, ``signoff run`` of this change
    :header-rows: 1
 
    * - Figure
      - ``tt``
      - ``ss``
-   * - t_dis, CLK at 50% to NOD at the keeper inverter's threshold (ps)
-     - 150
-     - 261
-   * - CLK at 50% to NOD at 10% of VDD (ps)
-     - 245
-     - 418
-   * - t_out, CLKD rise to Y rise (ps)
-     - 82
-     - 126
-   * - precharge, CLKD fall to NOD at 90% of VDD (ps)
-     - 193
-     - 294
+     - ``ff``
+   * - rising margin, one cell (ps)
+     - 26.5
+     - 47.1
+     - 15.4
+   * - rising margin, sixteen cells (ps)
+     - 23.2
+     - 40.7
+     - 13.8
+   * - falling margin, sixteen cells (ps)
+     - 26.7
+     - 40.8
+     - 15.2
+   * - VBN ripple, peak to peak (mV)
+     - 215
+     - 204
+     - 219
+   * - VBP ripple, peak to peak (mV)
+     - 284
+     - 259
+     - 299
 
-The drawn gates
-~~~~~~~~~~~~~~~
+The rows ``dclk_margin_shared_rise`` and ``dclk_margin_shared_fall`` require 8 ps with sixteen cells, which is the
+12 ps margin less the 4 ps kept for the shared bias, at every corner. The one-cell figures are the nominal points of
+each corner from the table above.
 
-``lipipe_doenor2_1`` and ``lipipe_doenor4_1`` are now drawn, and the ``lipipe_doenor4_1`` datasheet describes them
-and their extracted timing. In the ``doe_timing`` bench each gate takes CLKD from its own ``lipipe_cdly`` and drives
-11 fF on Y. The rows below are recorded without bounds.
+Speed
+-----
 
-.. list-table:: Extracted DOE gates, ``signoff run`` on commit 7aaad27
+Half a clock period of a two-phase chain must hold the rising ΔCLK and Y's rise, so that the next stage sees Y
+before it evaluates (output ready), and also the falling ΔCLK and NOD's precharge, so that NOD is high again before
+its CLK rises (precharge window). The ``dclk_margin`` bench measures all four on the extracted NOR4 with its own
+delay cell, 11 fF on Y, and prints 1 / (2 (ΔCLK + t)) for each condition. The lesser of the two is the chain's
+highest rate in this estimate, and the rows ``doe_rate_tt``, ``doe_rate_ss`` and ``doe_rate_ff`` require it to beat a
+static pipeline of the kit's ``sg13g2_dfrbp_1`` with two ``sg13g2_nor2_1`` a stage at that corner. ``python -m
+lipipe.rival`` times that pipeline from the kit's Liberty files. Its choices, which reproduce the architecture's
+2.07 and 1.34 GHz within 1%, are given in ``lipipe/rival.py``.
+
+.. list-table:: Highest two-phase rate, ``signoff run`` of this change
    :header-rows: 1
 
    * - Figure
-     - Spec row
      - ``tt``
      - ``ss``
-   * - t_dis, NOR4 (ps)
-     - ``doe_nor4_tdis``
-     - 57.2
-     - 86.9
-   * - t_dis, NOR2 (ps)
-     - ``doe_nor2_tdis``
-     - 51.4
-     - 77.7
-   * - t_out, NOR4, CLKD rise to Y rise (ps)
-     - ``doe_nor4_tout_rise``
-     - 104.4
-     - 170.6
-   * - precharge, NOR4 (ps)
-     - ``doe_nor4_precharge``
-     - 109.0
-     - 168.1
+     - ``ff``
+   * - rising ΔCLK + t_out rise (ps)
+     - 84.2 + 94.2
+     - 134.2 + 152.3
+     - 58.0 + 61.9
+   * - falling ΔCLK + precharge (ps)
+     - 88.6 + 100.1
+     - 136.0 + 150.1
+     - 60.2 + 66.0
+   * - output-ready limit (GHz)
+     - 2.80
+     - 1.75
+     - 4.17
+   * - precharge limit (GHz)
+     - 2.65
+     - 1.75
+     - 3.96
+   * - static rival (GHz)
+     - 2.08
+     - 1.33
+     - 3.11
+   * - first design, ring study (GHz)
+     - 1.45
+     - 0.86
+     -
 
-The drawn NOR4's t_dis is 38% of the estimate's at ``tt`` and 33% at ``ss``, so the lower bounds ask far more than
-the drawn gates need. The bench does not measure NOD's fall to 10% of VDD, on which the
-capture bound rests, and the bounds stay as set until they are set again with ΔCLK tracking (pending row
-``plan:review:dclk_window``). The drawn gate's t_out is longer than the estimate's. Its Y carries 11 fF instead of
-4 fF, and its CLKD comes from a delay cell, whose edge is slower than the estimate's ideal one. At ``ss`` that t_out
-would leave 829 ps for the rising ΔCLK instead of the 874 ps used below, and the cell's 523 ps fits either. The drawn
-gate's precharge is shorter than the estimate's at both corners.
+The precharge window binds at ``tt`` and ``ff``, as the architecture expected once ΔCLK came down, and at ``ss``
+the two limits lie within 0.2% of each other. The precharge pairs of the DOE gate are therefore now as large a term
+of the speed budget as the output stage. The sweeps will measure the rate on the chain.
 
-Conditions
+Old bounds
 ~~~~~~~~~~
 
-Let stage i evaluate from the rise of its CLK. The CLK of stage i + 1 rises half a period later, just as stage i's
-CLK falls. Stage i's Y stays high until its CLKD has fallen, so stage i + 1 sees its input for the falling ΔCLK (plus
-t_out, which we leave out as margin). This gives four conditions, each evaluated with the estimate above.
-
-* Capture, on the falling ΔCLK. The architecture asks for t_dis plus a stated margin. We take as margin the further
-  fall of NOD from the keeper threshold to 10% of VDD, so that the node is low and not just past the threshold when
-  the input goes. That margin is 95 ps at ``tt`` and 157 ps at ``ss``, and the falling ΔCLK must reach 245 ps and
-  418 ps.
-* NOD settled before the NAND opens, on the rising ΔCLK. If CLKD rises while NOD is still falling, Y pulses high.
-  That pulse does no harm while the next stage precharges at 50% duty cycle, but it discharges the next stage for
-  good once duty cycle or skew let the stages overlap, which the sweeps explore. The rising ΔCLK takes the same
-  lower bound as the falling one.
-* Output ready, on the rising ΔCLK. ΔCLK + t_out must fit in the 1250 ps half period, less 250 ps that we keep
-  for clock skew and the clock buffers. With t_out = 126 ps at ``ss`` that leaves 874 ps.
-* Precharge, on the falling ΔCLK. NOD must precharge between the fall of CLKD and the next rise of CLK, with the
-  same 250 ps kept back. With 294 ps of precharge at ``ss`` that leaves 706 ps.
-
-The ``ss`` values of t_out and precharge set the upper bounds at both corners, since they are the larger.
-
-.. list-table:: ΔCLK bounds and the figures of ``signoff run`` on commit 7aaad27
-   :header-rows: 1
-
-   * - Spec row
-     - Lower bound (ps)
-     - Upper bound (ps)
-     - Figure (ps)
-   * - ``dclk_rise_tt``
-     - 250
-     - 870
-     - 301.0
-   * - ``dclk_rise_ss``
-     - 420
-     - 870
-     - 523.5
-   * - ``dclk_fall_tt``
-     - 250
-     - 700
-     - 294.5
-   * - ``dclk_fall_ss``
-     - 420
-     - 700
-     - 499.2
-
-Lower bounds are rounded up and upper bounds down to 10 ps. The rows hold at their own corner only, because the
-discharge that sets the lower bound is itself slower at ``ss``.
-
-Spread
-~~~~~~
-
-ΔCLK grows by 1.74 (rising) and 1.70 (falling) from ``tt`` to ``ss``. In the estimate the fall of NOD to 10% of VDD
-grew by 1.71, and in the drawn gates t_dis grows by 1.52 (NOR4) and 1.51 (NOR2). Between these two corners ΔCLK
-therefore grows at least as fast as the discharge. The falling ΔCLK stays about 20% above the capture requirement of
-the estimate, by 49 ps at ``tt`` and 81 ps at ``ss``, and it is more than five times the drawn NOR4's t_dis at both
-corners.
-
-Two corners are not enough to show tracking. Finding D2 of *Design review of the architecture*, section Review of the
-first cells, found the falling ΔCLK below NOD's fall to 10% of VDD at ``sf`` and at cold corners, because the bias
-reference follows the PMOS diode and the supply and not the NMOS path of the gate. The bias reference and this window
-are therefore to be done again with ΔCLK tracking (pending rows ``plan:review:dclk_window`` and
-``plan:review:dclk_tracking``).
+The first design bounded ΔCLK between 250 and 870 ps at ``tt``. The lower bounds came from a schematic NOR4 whose
+t_dis was 2.6 times the drawn gate's, and the upper bounds from the 400 MHz experiment. They are gone. The lower side
+is now the margin rows above, which compare ΔCLK with the drawn gate's own t_dis in the same run, and the upper side
+is the rate rows, which ask the chain to beat static logic. ``dclk_rise_tt`` adds the target of at most 100 ps at
+``tt``.
 
 Timing views
 ------------
 
-``lib/lipipe_tt.lib`` and ``lib/lipipe_ss.lib`` come from our characteriser in ``lipipe/characterise``, which runs
-ngspice on the netlists that ``signoff extract`` writes. Each deck holds one ``lipipe_bias`` on a supply of its own,
-so the bias current stays out of this cell's leakage and energy, as it would in a block where one bias serves many
-delay cells. CLK is driven by a straight ramp, and the kit's thresholds apply (50% for delays, 20% to 80% for
-transitions). The tables are 5 x 5, input transition from 10 to 500 ps by load from 0.5 to 30 fF, both on geometric
-steps. The characteriser also simulates the midpoint of every interval and would add a point where a midpoint lies
-more than 2% or 1 ps off the straight line between its neighbours. None did, and the worst midpoint used 41% of that
-allowance. The Verilog model takes its ``specify`` delays from the middle entry below, as ``tt:tt:ss``.
+``lib/lipipe_ff.lib``, ``lib/lipipe_tt.lib`` and ``lib/lipipe_ss.lib`` come from our characteriser in
+``lipipe/characterise``, which runs ngspice on the netlists that ``signoff extract`` writes. Each deck holds one
+``lipipe_bias`` on a supply of its own, so the bias current stays out of this cell's leakage and energy, as it would
+in a block where one bias serves many delay cells. CLK is driven by a straight ramp, and the kit's thresholds apply
+(50% for delays, 20% to 80% for transitions). The tables start from 5 x 5, input transition from 10 to 500 ps by
+load from 0.5 to 30 fF, and the characteriser adds a point where a midpoint between two entries lies more than 2% or
+1 ps off the straight line. The delay now bends with the input transition, because with ΔCLK near 80 ps a slow CLK
+edge is a large part of the delay, so the tables hold 7 x 5 points at ``tt`` and ``ff`` and 6 x 5 at ``ss``. The
+Verilog model takes its ``specify`` delays from the middle of the first grid (80 ps, 5 fF) as ``ff:tt:ss``.
 
-.. list-table:: Liberty figures at 80 ps input transition and 5 fF load, commit 7aaad27
+.. list-table:: Liberty figures at 80 ps input transition and 5 fF load, committed Liberty of this change
    :header-rows: 1
 
    * - Figure
+     - ``ff``
      - ``tt``
      - ``ss``
    * - CLK to CLKD, rising (ps)
-     - 304.6
-     - 521.8
+     - 74.9
+     - 101.5
+     - 150.0
    * - CLK to CLKD, falling (ps)
-     - 300.4
-     - 499.8
+     - 78.0
+     - 107.8
+     - 155.7
    * - CLKD rise transition (ps)
-     - 49.5
-     - 82.4
+     - 18.8
+     - 27.3
+     - 44.2
    * - CLKD fall transition (ps)
-     - 46.0
-     - 76.7
-   * - internal energy, CLKD rising (fJ)
-     - 12.3
-     - 10.0
-   * - internal energy, CLKD falling (fJ)
-     - 16.8
-     - 13.6
+     - 18.8
+     - 27.5
+     - 44.0
    * - CLK capacitance, charge over swing (fF)
-     - 3.52
-     - 3.41
+     - 2.31
+     - 2.22
+     - 2.14
    * - VBN capacitance, small signal at the bias point (fF)
-     - 6.18
-     - 5.81
+     - 12.6
+     - 11.9
+     - 11.2
    * - VBP capacitance, small signal at the bias point (fF)
-     - 8.57
-     - 8.18
+     - 6.27
+     - 6.07
+     - 5.83
    * - leakage, CLK low (pW)
-     - 260.7
-     - 1221.0
+     - 395.1
+     - 198.3
+     - 1032.6
    * - leakage, CLK high (pW)
-     - 236.2
-     - 1216.6
+     - 276.5
+     - 146.4
+     - 582.2
 
-The ``bias`` bench gives CLK 50 ps edges, a 30 ps transition by the kit's thresholds, and loads CLKD with 6 fF. Read
-from the Liberty tables at that point, between entries, ΔCLK agrees with the bench's own simulation within 0.3%.
-
-.. list-table:: ΔCLK from Liberty against the bias bench, commit 7aaad27
-   :header-rows: 1
-
-   * - Edge and corner
-     - Liberty at 30 ps and 6 fF (ps)
-     - ``bias`` bench (ps)
-   * - rising, ``tt``
-     - 300.5
-     - 301.0
-   * - falling, ``tt``
-     - 294.1
-     - 294.5
-   * - rising, ``ss``
-     - 521.9
-     - 523.5
-   * - falling, ``ss``
-     - 498.4
-     - 499.2
-
-A rising CLK charges R1 and the output's own capacitance from the supply, and a falling CLK charges S1 and S2. The
-hand count takes each net's load as in `Hand calculation`_ and multiplies it by VDD². At the heaviest load it stays
-within 15% of the Liberty energy, and the edge that charges more is the same in both.
-
-.. list-table:: Internal energy against C·V² at ``tt``, 10 ps and 30 fF, commit 7aaad27
-   :header-rows: 1
-
-   * - Edge
-     - Nets (fF)
-     - C·V² (fJ)
-     - Liberty (fJ)
-     - Ratio
-   * - CLKD rising
-     - R1 7.06, CLKD 2.27
-     - 13.4
-     - 12.8
-     - 1.05
-   * - CLKD falling
-     - S1 7.01, S2 6.78
-     - 19.9
-     - 17.4
-     - 1.14
-
-``tests/test_characterise.py`` checks both rows, the leakage of both states against a second simulation with ideal
-bias sources, one point at the 5 ps maximum step against a 1 ps run, and the bench's point read between table
-entries against ngspice. Note that the sign-off's own leakage items count the bias fixture's supply as well, so they
-stand open in ``signoff/pending`` with that reason.
+Note that the middle of the grid has an 80 ps input edge, which adds about 19 ps to ΔCLK at ``tt`` over the benches'
+50 ps clock edges (30 ps by the kit's thresholds). Read from the tables at 30 ps and 6 fF, ΔCLK agrees with the
+``bias`` bench within 0.4%: rising 82.5 against 82.7 ps at ``tt``, 132.0 against 132.4 ps at ``ss`` and 56.8
+against 56.9 ps at ``ff``, and falling 89.7 against 90.0, 138.2 against 138.6 and 60.7 against 60.9 ps.
 
 Hand calculation
 ----------------
 
-The first starved stage is a capacitance discharged by a constant current, t = C·ΔV/I, which
-``lipipe.characterise.handcalc`` evaluates. ΔV is VDD/2. I is the NMOS starver current, taken as half the supply
-current of ``lipipe_bias`` from the same bench run, since the bias cell's two branches carry the reference and its
-1:1 copy. C is the load of S1, with each term from the kit's model cards as read at run time.
+The fall of S1 is a capacitance discharged by a constant current, t = Q/I plus a quarter of CLK's edge, which
+``lipipe.characterise.handcalc`` evaluates. The current is that of copies of MN1 and MNS1 in series, with MN1's
+gate and drain at VDD and MNS1's gate at the bench's VBN, from an operating point. The charge is S1's load times
+VDD/2, less what N1 takes up to its level in those copies, because N1 starts each edge at 0 V and fills from S1
+before the starver carries anything. S1's load is the restoring inverter's gates at the model's oxide capacitance
+per area, the gate-drain overlap of MN1 and MP1 counted twice because CLK moves against S1, their drain junctions
+at zero bias and the wiring of S1 from the extracted netlist. N1's load is counted the same way.
 
-.. list-table:: Load of S1 at ``tt``, extracted netlist of commit 7aaad27
+.. list-table:: Hand estimate of CLK rise to S1 fall, ``bias`` bench on the extracted netlists
    :header-rows: 1
 
    * - Term
-     - fF
-   * - gates of MPR1 and MNR1, oxide capacitance per area times W·L
-     - 4.03
-   * - gate-drain overlap of MN1 and MP1, counted twice as CLK moves against S1
-     - 1.11
-   * - drain junctions of MN1 and MP1 at zero bias
-     - 0.72
-   * - wiring of S1 from the extracted netlist
-     - 1.15
-   * - total
-     - 7.01
-
-.. list-table:: Estimate against ngspice, CLK rise to S1 fall
-   :header-rows: 1
-
-   * - Netlist and corner
-     - Estimate (ps)
-     - Simulated (ps)
-     - Ratio
-   * - extracted, ``tt``
-     - 85.9
-     - 91.6
-     - 0.94
-   * - extracted, ``ss``
-     - 145.8
-     - 158.5
-     - 0.92
-   * - schematic, ``tt``
-     - 78.6
+     - ``tt``
+     - ``ss``
+   * - S1: gates, overlaps, junctions and wiring (fF)
+     - 8.07 + 0.74 + 0.49 + 0.93 = 10.23
+     - 7.76 + 0.71 + 0.53 + 0.93 = 9.93
+   * - N1: overlaps, junctions and wiring (fF)
+     - 2.18 + 1.37 + 0.76 = 4.32
+     - 2.09 + 1.48 + 0.76 = 4.34
+   * - VBN from the bench (V)
+     - 0.729
+     - 0.674
+   * - current of the copies (µA) and N1's level (V)
+     - 126.4 and 0.134
+     - 64.5 and 0.124
+   * - estimate (ps)
+     - 56.5
      - 87.3
-     - 0.90
+   * - simulated (ps)
+     - 45.4
+     - 69.2
+   * - estimate over simulation
+     - 1.24
+     - 1.26
 
-``tests/test_handcalc.py`` checks the first row. It runs its own short ngspice job, the bias bench at ``tt`` on the
-extracted netlists with one thread, reads S1's fall and the bias current from it, and passes when the ratio lies
-between 0.67 and 1.5, so that an estimate or a simulation off by a factor of 2 fails it. The other two rows come from
-single evaluations and are not tested.
+Only the ``tt`` column is in the test. The ``ss`` column is a single evaluation with the same code.
+
+``test_first_stage_fall_against_ngspice`` in ``tests/test_handcalc.py`` runs its own ``bias`` bench at ``tt`` on the
+extracted netlists and passes when the estimate lies between 0.67 and 1.5 of the simulation, so that either off by
+a factor of 2 fails it. The estimate lies about a quarter above the simulation at both corners, and we have not
+separated why.
 
 Runs
 ----
 
-The ΔCLK figures and the extracted DOE gate figures come from ``signoff run signoff/lipipe.toml`` on commit 7aaad27,
-on the netlists that ``signoff extract`` wrote for the layouts of that commit. That run judged the four ΔCLK rows as
-met. The S1 delays on both netlists and the schematic ΔCLK come from ``signoff sim signoff/lipipe.toml bias`` with
-``--corner tt`` and ``--corner ss``, with and without ``--schematic``, on a copy of the same commit. On the extracted
-netlists these runs printed the same ΔCLK as the full run. The ΔCLK with a drawn NOR4 as its load comes from
-``signoff sim signoff/lipipe.toml doe_timing`` on that copy.
-
-The Liberty figures are read with the characteriser's own reader and ``Table.lookup`` from the Liberty files of
-commit 7aaad27. ``make lib`` wrote them from that commit's extracted netlists, and the full run found no entry in
-them that differs from the build's own copy. The bend scores were read back from the logs of that characterisation.
-The hand calculation and the C·V² counts come from ``lipipe.characterise.handcalc`` on the extracted ``lipipe_cdly``
-netlist of that commit, with the bench figures above. The steps of ``test_first_stage_fall_against_ngspice``, run
-with their figures printed, gave the same S1 fall and bias current from the test's own run of the bench.
-
-The gate estimate at ``ss`` comes from ``PDK=ihp-sg13g2 ngspice -b tdis_estimate.sp`` in ``benches/``, with the kit's
-``.spiceinit`` copied beside the deck and ``set num_threads=1`` added to it. The ``tt`` column comes from the same deck
-with its library section, temperature and supply changed to ``mos_tt``, 25 C and 1.2 V. That deck has not changed
-since the estimate was made. The fast corner was not simulated.
+The figures of `Operation`_, `Margin`_ and `Speed`_ come from one ``signoff run signoff/lipipe.toml`` of this
+change, on the netlists that ``signoff extract`` wrote for its layouts (``spec/values.csv`` of that run). The cross
+corners come from ``make sweep`` on the same netlists. The Liberty figures are read with the characteriser's own
+reader from the committed Liberty files. The 8.9 ps of the stronger sizing come from a ``signoff sim`` of the
+``dclk_margin`` bench with MN1 at 0.74 µm and MP1 at 1.12 µm, an intermediate step of the sizing that was not
+committed. The fast corner is simulated at its own -40 C and at the margin rows' points; leakage at the fast corner
+comes only from the Liberty run.

@@ -1,138 +1,93 @@
-"""Layout of lipipe_bias, the bias generator that sets VBN and VBP for the delay cells.
+"""lipipe_bias: a replica of the DOE pull-down path sets VBP and VBN for the delay cells.
 
-Each row holds one diffusion strip with its devices in series along x, so the
-long channels lie along the row. The NMOS row is VBP, MNREF, VSS, MNC, VSS, MND,
-VBN and the PMOS row is VBP, MPD, VDD, MPC, VDD, MPM, VBN, so the two diode nodes
-are plain Metal1 columns at the ends. All PMOS gates are VBP and are joined by a
-poly bar above their row, and the VBN gates MNC and MND by a bar below theirs.
+The reference branch is the PMOS diode MPD over two NMOS devices whose gates are
+tied to VDD, a scaled copy of one DOE input over its footer. MPM mirrors the
+current into the NMOS diode MND. The replica's gates are contacted on the low
+track and tied to VDD through the PMOS band's open column, the VBN gates on
+the low track as well, and the PMOS gates, all on VBP, are joined by a poly bar
+above their band, next to the well tap.
 """
 
 from lipipe import template
 from lipipe.draw import Canvas
+from lipipe.rows import JUNCTION, Rows, check_drawn
+from lipipe.schematic import read_devices
+from lipipe.cells import schematic_path
 
 NAME = "lipipe_bias"
-SITES = 11
 
-# diffusion rows, the channel widths of the schematic
-NMOS_Y = (0.50, 1.24)
-PMOS_Y = (2.08, 3.20)
+NMOS = ["VBP", "MNRA", JUNCTION, "MNRF", "VSS", "MNC", "VSS", "MND", "VBN"]
+PMOS = ["VBP", "MPD", "VDD", None, "VDD", "MPC", "VDD", "MPM", "VBN"]
 
-# channel lengths of the schematic
-LENGTHS = {"MNREF": 1.00, "MNC": 2.00, "MND": 0.30, "MPD": 0.30, "MPC": 2.00, "MPM": 0.30}
+# The diffusion keeps this far from the cell's sides, so that the row's pSD encloses it (pSD.c).
+SIDE = 0.11
 
-# poly contact centres in the band between the rows
-NMOS_POLY_Y = 1.48
-PMOS_POLY_Y = 1.84
+# VBN's Via1 sits on its gate wire, a little above the track, as in lipipe_cdly.
+VIA_INSET = 0.03
 
-
-def place_row(x, lengths, end, step):
-    """Contact centres and gate spans for gates in series, each with a contact column on both sides."""
-    contacts = [x + end]
-    gates = []
-    for length in lengths:
-        start = contacts[-1] + step
-        gates.append((start, start + length))
-        contacts.append(start + length + step)
-    return contacts, gates
+# room for the VDD wire that rises through the open PMOS column
+SPREAD = {3: 0.14, 4: 0.14}
 
 
-def via_height(canvas, net, strap_y):
-    """Height of a bias pin's Via1 on its diode column, with its Metal1 pad clear of the gate strap at strap_y."""
-    r = canvas.rules
-    clear = strap_y + r.cont_size / 2 + r.metal1_space + r.via1_size / 2 + r.via1_metal1_enclosure
-    return canvas.snap(max(template.bias_track_y(net), clear))
+def strap_end(rules):
+    return rules.cont_size / 2 + rules.cont_activ_enclosure
 
 
-def column(canvas, x, rows, rail=None):
-    """Contact columns on the given diffusion rows at x, joined in Metal1 and run to a rail if given."""
+def join(canvas, rows, net):
+    low = rows.strap("nmos", net)
+    high = rows.strap("pmos", net)
     half = canvas.rules.metal1_width / 2
-    spans = [canvas.contact_column(x, y1, y2) for y1, y2 in rows]
-    low = min(span[0] for span in spans)
-    high = max(span[1] for span in spans)
-    if rail == "VSS":
-        low = template.VSS_RAIL[1]
-    elif rail == "VDD":
-        high = template.VDD_RAIL[0]
-    canvas.metal1(x - half, low, x + half, high)
+    canvas.metal1(low.x - half, low.metal_bottom, low.x + half, high.metal_top)
+    return low.x
+
+
+def wire(canvas, points):
+    canvas.metal1_path(points)
 
 
 def build():
-    canvas = Canvas(NAME, SITES * template.SITE_WIDTH)
+    devices = read_devices(schematic_path(NAME), NAME)
+
+    # the cell is as wide as its rows need
+    trial = Rows(Canvas(NAME, 48.0), devices, NMOS, PMOS, 0.0, spread=SPREAD)
+    start = strap_end(trial.rules) + SIDE
+    right = trial.right + start + strap_end(trial.rules) + SIDE
+    width = int(-(-round(right / template.SITE_WIDTH, 6) // 1)) * template.SITE_WIDTH
+
+    canvas = Canvas(NAME, width)
     canvas.frame()
+    rows = Rows(canvas, devices, NMOS, PMOS, start, spread=SPREAD)
+    check_drawn(devices, rows)
     r = canvas.rules
-    half = r.metal1_width / 2
-    end = r.cont_activ_enclosure + r.cont_size / 2
-    step = r.cont_size / 2 + r.cont_to_gate
-    pad = r.cont_size / 2 + r.cont_poly_enclosure
+    low, high = template.track("low"), template.track("high")
 
-    # NMOS row, centred in the cell
-    nmos_lengths = [LENGTHS[name] for name in ("MNREF", "MNC", "MND")]
-    row_length = 2 * end + sum(nmos_lengths) + 2 * step * len(nmos_lengths)
-    left = canvas.snap((canvas.width - row_length) / 2)
-    right = left + row_length
-    contacts, gates = place_row(left, nmos_lengths, end, step)
-    vbp_x, vss_left_x, vss_right_x, vbn_x = contacts
-    mnref, mnc, mnd = gates
+    # diode columns
+    vbp = join(canvas, rows, "VBP")
+    vbn = join(canvas, rows, "VBN")
 
-    # PMOS row, with the diode nodes and MPM above their NMOS partners
-    mpd = (vbp_x + step, vbp_x + step + LENGTHS["MPD"])
-    mpm = mnd
-    vdd_left_x = mpd[1] + r.poly_space + pad
-    mpc = (vdd_left_x + step, vdd_left_x + step + LENGTHS["MPC"])
-    vdd_right_x = canvas.snap((mpc[1] + mpm[0]) / 2)
-    if mpm[0] - mpc[1] < 2 * step:
-        raise ValueError("no room for the VDD contacts between MPC and MPM")
+    # replica gates held on by VDD, through the open PMOS column to the rail
+    first, _ = rows.pad("MNRA", "low", shift=0.135)
+    second, _ = rows.pad("MNRF", "low")
+    column = rows.columns[PMOS.index(None)]
+    wire(canvas, [(first, low), (column, low), (column, template.VDD_RAIL[0])])
 
-    # The MNREF gate contact sits under the left VDD column, clear of the MPD contact pad.
-    if not mnref[0] + pad <= vdd_left_x <= mnref[1] - pad:
-        raise ValueError("the MNREF gate contact does not fit on its gate")
+    # VBN gates on the low track
+    pads = [rows.pad(name, "low")[0] for name in ("MNC", "MND")]
+    wire(canvas, [(pads[0], low), (vbn, low)])
 
-    # diffusion
-    canvas.diffusion(left, right, *NMOS_Y)
-    canvas.diffusion(left, right, *PMOS_Y)
+    # VBP: the diode's gate on the high track, the other PMOS gates by a poly bar above the band
+    pad, _ = rows.pad("MPD", "high")
+    wire(canvas, [(vbp, high), (pad, high)])
+    top = template.WELL_TAP[0] - r.poly_to_activ
+    gates = [rows.gate(name) for name in ("MPD", "MPC", "MPM")]
+    canvas.box("GatPoly", gates[0].x - gates[0].device.l / 2, top - r.poly_width,
+               gates[-1].x + gates[-1].device.l / 2, top)
+    for gate in gates:
+        canvas.box("GatPoly", gate.x - gate.device.l / 2, gate.top, gate.x + gate.device.l / 2, top)
 
-    # NMOS gates and the VBN bar next to the substrate tap
-    bar_low = template.SUBSTRATE_TAP[1] + r.poly_to_activ
-    canvas.gate(mnref[0], LENGTHS["MNREF"], *NMOS_Y)
-    for gate in (mnc, mnd):
-        canvas.gate(gate[0], gate[1] - gate[0], *NMOS_Y)
-        canvas.box("GatPoly", gate[0], bar_low, gate[1], NMOS_Y[0])
-    canvas.box("GatPoly", mnc[0], bar_low, mnd[1], bar_low + r.poly_width)
-
-    # PMOS gates and the VBP bar next to the well tap
-    bar_high = template.WELL_TAP[0] - r.poly_to_activ
-    for gate in (mpd, mpc, mpm):
-        canvas.gate(gate[0], gate[1] - gate[0], *PMOS_Y)
-        canvas.box("GatPoly", gate[0], PMOS_Y[1], gate[1], bar_high)
-    canvas.box("GatPoly", mpd[0], bar_high - r.poly_width, mpm[1], bar_high)
-
-    # gate contacts
-    mpd_x = (mpd[0] + mpd[1]) / 2
-    mnd_x = (mnd[0] + mnd[1]) / 2
-    canvas.box("GatPoly", mpd[0], PMOS_POLY_Y, mpd[1], PMOS_Y[0])
-    canvas.poly_contact(mpd_x, PMOS_POLY_Y)
-    canvas.box("GatPoly", mnd[0], NMOS_Y[1], mnd[1], NMOS_POLY_Y)
-    canvas.poly_contact(mnd_x, NMOS_POLY_Y)
-    canvas.box("GatPoly", vdd_left_x - pad, NMOS_Y[1], vdd_left_x + pad, NMOS_POLY_Y)
-    canvas.poly_contact(vdd_left_x, NMOS_POLY_Y, metal_vertical=True)
-
-    # source and drain columns
-    column(canvas, vbp_x, (NMOS_Y, PMOS_Y))
-    column(canvas, vbn_x, (NMOS_Y, PMOS_Y))
-    column(canvas, vss_left_x, (NMOS_Y,), rail="VSS")
-    column(canvas, vss_right_x, (NMOS_Y,), rail="VSS")
-    column(canvas, vdd_right_x, (PMOS_Y,), rail="VDD")
-
-    # MNREF is held on by VDD through the left VDD column.
-    column(canvas, vdd_left_x, (PMOS_Y,), rail="VDD")
-    canvas.metal1(vdd_left_x - half, NMOS_POLY_Y, vdd_left_x + half, PMOS_Y[0] + r.cont_activ_enclosure)
-
-    # diode gates to their drains
-    contact_half = r.cont_size / 2
-    canvas.metal1(vbp_x, PMOS_POLY_Y - contact_half, mpd_x, PMOS_POLY_Y + contact_half)
-    canvas.metal1(mnd_x, NMOS_POLY_Y - contact_half, vbn_x, NMOS_POLY_Y + contact_half)
-
-    # bias pins on the diode columns
-    canvas.bias_pin("VBN", vbn_x, via_height(canvas, "VBN", NMOS_POLY_Y))
-    canvas.bias_pin("VBP", vbp_x, via_height(canvas, "VBP", PMOS_POLY_Y))
+    # Bias pins on the diode columns. VBP's Via1 sits on the high track, below its Metal3 track,
+    # because a Via1 stacked under the Via2 at the cell's edge needs a Metal2 pad so wide that a
+    # mirrored neighbour's pad comes closer than the Metal2 space.
+    canvas.bias_pin("VBN", vbn, low + VIA_INSET)
+    canvas.bias_pin("VBP", vbp, high)
     return canvas

@@ -1,11 +1,11 @@
-"""lipipe_cdly: CLKD follows CLK after two current-starved inverters.
+"""lipipe_cdly: CLKD follows CLK after one current-starved inverter and a restoring inverter.
 
-Each starved inverter is followed by a plain inverter that restores the edge. The
-first stage shares its rail strap with the first restoring inverter, and the
-second stage and second inverter stand on their own diffusion to the right, so
-each net runs one way along the middle track and nothing crosses the cell on
-Metal2. The starvers' gates are split between the bands, with VBN contacted on
-the low track and VBP on the high track.
+The four starver fingers of each band stand on the left, between straps of
+N1 (or P1) and the rail, with the CLK switch on the last N1 and P1 straps. The
+starvers' gates are split between the bands, VBN contacted on the low track and
+VBP on the high one. The restoring inverter stands on its own diffusion to the
+right, its two fingers joined by a poly bar under the CLKD column, so that
+nothing crosses the cell on Metal2.
 """
 
 from lipipe import template
@@ -15,42 +15,33 @@ from lipipe.schematic import read_devices
 from lipipe.cells import schematic_path
 
 NAME = "lipipe_cdly"
-SITES = 11
 
-NMOS = ["S1", "MN1", "MNS1", "VSS", "MNR1", "R1", None,
-        "VSS", "MNS2", "MN2", "S2", None, "VSS", "MNR2", "CLKD"]
-PMOS = ["S1", "MP1", "MPS1", "VDD", "MPR1", "R1", None,
-        "VDD", "MPS2", "MP2", "S2", None, "VDD", "MPR2", "CLKD"]
+NMOS = ["N1", "MNS1", "VSS", "MNS1", "N1", "MNS1", "VSS", "MNS1", "N1", "MN1", "S1", None,
+        "VSS", "MNR1", "CLKD", "MNR1", "VSS"]
+PMOS = ["P1", "MPS1", "VDD", "MPS1", "P1", "MPS1", "VDD", "MPS1", "P1", "MP1", "S1", None,
+        "VDD", "MPR1", "CLKD", "MPR1", "VDD"]
 
-# A strap that is joined across the band sits a pad's clearance away from the
-# next gate, whose contact shares the column.
+# rail straps under the N1 and P1 wires, which cross the bands
+CROSSED = (2, 6)
+
+# A pad next to a strap that is joined across the band sits this far from its gate.
 CLEAR = 0.135
 
-# A gate whose pad faces the starver's pad on the same track sits a little
-# further from it than the poly space.
-PAD_ROOM = 0.09
-SPREAD = {1: CLEAR, 2: PAD_ROOM, 4: 0.02, 9: PAD_ROOM, 10: CLEAR}
-
-# CLK's gate sits this far left of its Metal2 track, and the pin widens over the
-# NMOS switch to cover the track, so that the cell fits eleven sites.
-CLK_TRACK = 2
-CLK_OFFSET = 0.10
-
-# rail straps under the wires that cross the PMOS band
-CROSSED = (3, 7)
-
-# sideways moves of pads that would crowd their neighbours
-VIA_OFFSET = 0.42
-
-# Via1 on a bias pad sits nearer the band's middle than the pad, so that its
-# Metal1 keeps a space from the straps.
+# The bias vias stand between starver fingers, a little nearer the band's middle than
+# the pads, so that their Metal1 keeps a space from the straps.
 VIA_INSET = 0.03
 
+# A pin holds a Via1 landing on its Metal2 track: 0.21 um across it and 0.29 um along it.
+LANDING = (0.105, 0.145)
 
-def join(canvas, rows, net, which=0):
+# The diffusion keeps this far from the cell's sides, so that the row's pSD encloses it (pSD.c).
+SIDE = 0.11
+
+
+def join(canvas, rows, net):
     """Joins a net's NMOS and PMOS straps in one Metal1 column across the band."""
-    low = rows.strap("nmos", net, which)
-    high = rows.strap("pmos", net, which)
+    low = rows.strap("nmos", net)
+    high = rows.strap("pmos", net)
     half = canvas.rules.metal1_width / 2
     canvas.metal1(low.x - half, low.metal_bottom, low.x + half, high.metal_top)
     return low.x
@@ -60,55 +51,67 @@ def wire(canvas, points):
     canvas.metal1_path(points)
 
 
+def nearest_track(x):
+    pitch = template.METAL2_PITCH
+    return round(x / pitch) * pitch
+
+
+def strap_end(rules):
+    return rules.cont_size / 2 + rules.cont_activ_enclosure
+
+
 def build():
-    width = SITES * template.SITE_WIDTH
+    devices = read_devices(schematic_path(NAME), NAME)
+    keep = {(band, column): "outer" for band in ("nmos", "pmos") for column in CROSSED}
+    spread = {10: CLEAR}
+
+    # rows placed so that the CLK gate lands on a Metal2 track, and the cell as wide as they need
+    trial = Rows(Canvas(NAME, 48.0), devices, NMOS, PMOS, 0.0, keep=keep, spread=spread)
+    start = strap_end(trial.rules) + SIDE
+    clk = trial.gate("MN1").x + start
+    start += -(-clk // template.METAL2_PITCH) * template.METAL2_PITCH - clk
+    right = trial.right + start + strap_end(trial.rules) + SIDE
+    width = int(-(-round(right / template.SITE_WIDTH, 6) // 1)) * template.SITE_WIDTH
+
     canvas = Canvas(NAME, width)
     canvas.frame()
-    devices = read_devices(schematic_path(NAME), NAME)
-
-    # columns, placed so that CLK's gate lands on a Metal2 track
-    trial = Rows(Canvas(NAME, width), devices, NMOS, PMOS, 0.0, spread=SPREAD)
-    clk_track = CLK_TRACK * template.METAL2_PITCH
-    offset = clk_track - CLK_OFFSET - trial.columns[1]
-    rows = Rows(canvas, devices, NMOS, PMOS, offset, keep={("pmos", column): "outer" for column in CROSSED},
-                spread=SPREAD)
+    rows = Rows(canvas, devices, NMOS, PMOS, start, keep=keep, spread=spread)
     check_drawn(devices, rows)
-    low, high, over = (template.track(name) for name in ("low", "high", "pmos"))
+    low, high = template.track("low"), template.track("high")
+    over_nmos, over_pmos = template.track("nmos"), template.track("pmos")
 
-    # first stage to the first restoring inverter, over the PMOS band
-    x = join(canvas, rows, "S1")
-    pad, _ = rows.pad("MPR1", "high", shift=-CLEAR)
-    wire(canvas, [(x, over), (pad, over), (pad, high)])
+    # N1 and P1 straps over their bands
+    for band, net, y in (("nmos", "N1", over_nmos), ("pmos", "P1", over_pmos)):
+        straps = rows.strap_x(band, net)
+        wire(canvas, [(straps[0], y), (straps[-1], y)])
 
-    # first restoring inverter to the second stage, over the PMOS band
-    x = join(canvas, rows, "R1")
-    pad, _ = rows.pad("MP2", "high")
-    wire(canvas, [(x, over), (pad, over), (pad, high)])
+    # starver gates: VBN on the low track, VBP on the high one
+    for device, net, y, inset in (("MNS1", "VBN", low, VIA_INSET), ("MPS1", "VBP", high, -VIA_INSET)):
+        pads = [rows.pad(device, y, which=index)[0] for index in range(4)]
+        wire(canvas, [(pads[0], y), (pads[-1], y)])
+        via = (pads[1] + pads[2]) / 2 if net == "VBN" else (pads[0] + pads[1]) / 2
+        canvas.bias_pin(net, via, y + inset)
 
-    # second stage to the second restoring inverter, on the low track
-    x = join(canvas, rows, "S2")
-    pad, _ = rows.pad("MNR2", "low", shift=-CLEAR)
-    wire(canvas, [(x, low), (pad, low)])
-
-    # CLK on the shared switch gate, its pin reaching down over the NMOS switch
+    # CLK on the switch gate, its pin rising into the band over the gate's own track far
+    # enough to reach Metal1's least area
     x, _ = rows.pad("MN1", "low")
-    half = 0.13
-    canvas.pin("CLK", "Metal1", x - half, 0.62, x + half, low + 0.08)
-    canvas.pin("CLK", "Metal1", x - half, 0.62, clk_track + 0.11, 1.05)
+    across, along = LANDING
+    rise = max(2 * along, canvas.rules.metal1_area / (2 * across))
+    canvas.pin("CLK", "Metal1", x - across, low - 0.08, x + across, low - 0.08 + rise)
 
-    # starvers: VBN on the low track, VBP on the high one beside its via
-    for nmos, pmos in (("MNS1", "MPS1"), ("MNS2", "MPS2")):
-        x, _ = rows.pad(nmos, "low")
-        canvas.bias_pin("VBN", x, low + VIA_INSET)
-        canvas.metal1(x - 0.155, low + VIA_INSET - 0.105, x + 0.23, low + 0.16)
-        x, _ = rows.pad(pmos, "high")
-        wire(canvas, [(x, high), (x - VIA_OFFSET, high)])
-        canvas.bias_pin("VBP", x - VIA_OFFSET, high - VIA_INSET)
+    # S1 to the restoring inverter's first finger, whose poly bar reaches the second
+    x = join(canvas, rows, "S1")
+    first = rows.gate("MNR1", 0).x
+    second = rows.gate("MNR1", 1).x
+    pad, _ = rows.pad("MNR1", "high", shift=-CLEAR)
+    wire(canvas, [(x, high), (pad, high)])
+    length = devices["MNR1"].l
+    canvas.box("GatPoly", first - length / 2, high - length / 2, second + length / 2, high + length / 2)
 
-    # CLKD pin on the output straps, with a tab on the high track over a Metal2 track
+    # CLKD pin on the output straps, with a tab on the low track over a Metal2 track
     x = join(canvas, rows, "CLKD")
     canvas.pin("CLKD", "Metal1", x - 0.08, rows.strap("nmos", "CLKD").metal_bottom,
                x + 0.08, rows.strap("pmos", "CLKD").metal_top)
-    tab = (x // template.METAL2_PITCH) * template.METAL2_PITCH
-    canvas.pin("CLKD", "Metal1", tab - 0.15, high - 0.105, x + 0.08, high + 0.105)
+    track = nearest_track(x)
+    canvas.pin("CLKD", "Metal1", min(x, track - along), low - across, max(x, track + along), low + across)
     return canvas

@@ -1,10 +1,13 @@
-"""Hand estimate of the first starved stage of lipipe_cdly, t = C·ΔV/I, to set beside ngspice.
+"""Hand estimates of the starved stage of lipipe_cdly and of a DOE gate's discharge, t = C·ΔV/I.
 
-A rising CLK discharges net S1 through MN1 and the NMOS starver, which copies the bias reference
-1:1, so I is half of lipipe_bias's supply current (its two branches carry the reference and its
-copy) and ΔV is VDD/2. C is the restoring inverter's gates at the model's oxide capacitance per
-area, the gate-drain overlap of MN1 and MP1 counted twice because CLK moves against S1, their drain
-junctions at zero bias, and the wiring of S1 read from the extracted netlist.
+A rising CLK discharges net S1 of lipipe_cdly through MN1 in series with the NMOS starver, whose
+gate sits at VBN. I is the saturation current of copies of those two devices at the bias bench's
+VBN with the drain at VDD, ΔV is VDD/2, and a quarter of CLK's edge is added, because MN1 reaches
+its full current only at the top of the edge. C is the restoring inverter's gates at the model's
+oxide capacitance per area, the gate-drain overlap of MN1 and MP1 counted twice because CLK moves
+against S1, their drain junctions at zero bias, and the wiring of S1 read from the extracted netlist.
+N1, between the two devices, sits at 0 V before the edge, so the charge it takes up to its level in
+the copies never passes the starver and is taken off.
 
 The DOE gate's discharge time t_dis is estimated the same way. NOD must fall from VDD to the keeper
 inverter's threshold and FOOT from one threshold below VDD, and the footer and one input in series
@@ -260,12 +263,60 @@ def node_load(corner="tt", wiring=0.0, pre_layout=1, net=NET, schematic=SCHEMATI
 
 # delay
 
-def stage_delay(load, supply_current, vdd):
-    """Seconds for the starver current to take the node from VDD to VDD/2."""
-    if supply_current <= 0:
-        raise HandCalcError(f"bias supply current must be positive, not {supply_current:g} A")
-    starver_current = supply_current / 2
-    return load.total * (vdd / 2) / starver_current
+SWITCH = "MN1"
+STARVER = "MNS1"
+
+MIDDLE = "N1"
+
+STARVED_DECK = """switch over starver of {cell}
+.lib cornerMOSlv.lib mos_{process}
+.temp {temp}
+vbn vbn 0 {vbn}
+vstack drain 0 {vdd}
+xswitch drain drain middle 0 {switch}
+xstarver middle vbn 0 0 {starver}
+.control
+op
+let stack_current_a = -i(vstack)
+let middle_v = v(middle)
+print stack_current_a middle_v
+.endc
+.end
+"""
+
+
+@dataclass(frozen=True)
+class Starved:
+    current: float
+    middle: float
+
+
+def starved_stack(process, temp, vdd, vbn, folder, schematic=SCHEMATIC, cell=CELL):
+    """Current and N1's level in copies of the switch over the starver, the switch's gate and drain at VDD."""
+    if not 0 < vbn < vdd:
+        raise HandCalcError(f"VBN of {vbn:g} V is not between 0 and {vdd:g} V")
+    devices = schematic_devices(schematic, cell)
+    deck = STARVED_DECK.format(cell=cell, process=process, temp=temp, vdd=vdd, vbn=vbn,
+                               switch=instance(find_device(devices, SWITCH, schematic)),
+                               starver=instance(find_device(devices, STARVER, schematic)))
+    log = ngspice.run(deck, folder, name="starved", timeout=60)
+    figures = measure.read_figures(log, ["stack_current_a", "middle_v"])
+    return Starved(figures["stack_current_a"], figures["middle_v"])
+
+
+def stage_delay(load, middle, stack, vdd, clock_edge):
+    """Seconds from CLK at 50% to the node at VDD/2.
+
+    The starver carries the node's charge less what N1 holds at its level, and a quarter of CLK's edge is added.
+    """
+    if stack.current <= 0:
+        raise HandCalcError(f"stack current must be positive, not {stack.current:g} A")
+    if clock_edge < 0:
+        raise HandCalcError(f"clock edge must not be negative, not {clock_edge:g} s")
+    charge = load.total * (vdd / 2) - middle.total * stack.middle
+    if charge <= 0:
+        raise HandCalcError(f"N1 holds more charge than the node gives up ({charge:g} C)")
+    return charge / stack.current + clock_edge / 4
 
 
 def check_ratio(estimate, simulated, band=BAND):

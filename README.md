@@ -22,14 +22,20 @@ LEF abstracts and extracted netlists under `build/`. It then characterises the e
 a corner, writes the Verilog models with delays and timing checks from those files, compares the DOE NOR4 with the
 kit's `sg13g2_nor4_1` (`make compare`, into `build/results/`), and places and routes the block in `block/`.
 `make test` runs the test suite and then the sign-off. CI runs the same two commands through `.ci/run`, which also
-installs missing tools from Debian and prints the time of every step.
+installs missing tools from Debian and prints the time of every step. The Liberty files cover the corners `tt`,
+`ss` and `ff` of `signoff/lipipe.toml`.
+
+`make sweep` runs the library's study, which is not part of CI. For now it runs the delay cell's margin over the
+DOE NOR4's discharge at the cross corners `sf` and `fs`, which the sign-off does not know, and writes
+`doc/results/dclk_cross_corners.rst`. A test compares that report's hash with the current sources, so it must be
+run again after the cells or the bench change.
 
 ## Cells
 
 | Cell | Function | Width | Datasheet |
 |---|---|---|---|
 | `lipipe_bias` | sets VBN and VBP for the delay cells | 11 sites, 5.28 um | `doc/datasheets/lipipe_bias.rst` |
-| `lipipe_cdly` | CLKD follows CLK after the starved delay | 11 sites, 5.28 um | `doc/datasheets/lipipe_cdly.rst` |
+| `lipipe_cdly` | CLKD follows CLK after the starved delay | 12 sites, 5.76 um | `doc/datasheets/lipipe_cdly.rst` |
 | `lipipe_doenor2_1` | DOE NOR2, Y = !(A \| B) while CLK and CLKD are high | 17 sites, 8.16 um | `doc/datasheets/lipipe_doenor2_1.rst` |
 | `lipipe_doenor4_1` | DOE NOR4, Y = !(A \| B \| C \| D) likewise | 17 sites, 8.16 um | `doc/datasheets/lipipe_doenor4_1.rst` |
 
