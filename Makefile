@@ -15,7 +15,7 @@ EXTRACTED := build/extracted/.done
 LIB := build/lib/.done
 VERILOG := build/verilog/.done
 
-.PHONY: all gds lef lib verilog extract compare views block test clean
+.PHONY: all gds lef lib verilog extract compare views block sweep test clean
 
 all: gds lef extract lib verilog compare block
 
@@ -95,6 +95,11 @@ $(BLOCK): $(GDS) $(wildcard block/*) $(wildcard lef/*.lef) $(wildcard lib/*.lib)
 	@start=$$(date +%s); $(MAKE) --file=$(FLOW_HOME)/Makefile DESIGN_CONFIG=$(BLOCK_CONFIG) NUM_CORES=$(JOBS) finish \
 		&& echo "place and route: $$(( $$(date +%s) - start )) s"
 	touch $@
+
+# ΔCLK margin at the cross corners sf and fs, which signoff does not run
+# The command writes the report in doc/results and fails on a negative margin.
+sweep: $(EXTRACTED)
+	$(PYTHON) -m lipipe.crosscorner -j $(JOBS) --out doc/results/dclk_cross_corners.rst
 
 # checks
 # each half prints its wall time for the CI log
