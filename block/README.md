@@ -43,8 +43,11 @@ with the LEF list of its first run, and a cell added later then landed in the fi
 
 The platform's `make_tracks.tcl` puts Metal3 on a 0.48 um pitch, which does not divide the 3.78 um row. We use
 `tracks.tcl` instead, with Metal3 at the kit's 0.42 um, so VBN and VBP lie on a track in every row and in flipped
-rows. The same file puts Metal2 at the kit's 0.48 um instead of the platform's 0.42 um, because every signal pin of
-our cells covers a vertical Metal2 track of the 0.48 um grid and the core starts on a whole site. On the block of
+rows. Metal1 takes the kit's 0.42 um for the same reason. On the platform's 0.48 um its tracks crossed each row at
+another height, so a pin could find a track in one row and none in the next, and the router's access to a cell
+depended on where it was placed. The same file puts Metal2 at the kit's 0.48 um instead of the platform's 0.42 um,
+because every signal pin of our cells covers a vertical Metal2 track of the 0.48 um grid and the core starts on a
+whole site. On the block of
 commit f2cd102 the detailed router found 497 via access points on the 55 cell pins with the platform's Metal2
 tracks and 511 with ours, and both runs ended with no violation. Two hooks hold this in place. After the floorplan, `check_grid.tcl` places every Metal3 pin of every lipipe
 cell in every row and both flips and stops the flow if one misses a track. After detailed routing,
@@ -71,7 +74,7 @@ These warnings are expected and were judged harmless.
 |---|---|
 | `CTS-0082`, `CTS-0083`, `CTS-0041` | the block has no flip-flops, so there is no clock tree to build, and every clock net has one sink |
 | `GPL-0102`, `FLW-0013`, the unconstrained `CLKD` in check_setup | the only timed port is `CLK`, and no path has a slack to work on |
+| `STA-0450` | the SDC's clock is virtual (see above), so the timer has no clock network to propagate it through |
 | `EST-0027` | the floorplan's timing repair runs on wire-load estimates and changes nothing, because the nets are do-not-touch |
-| `RSZ-0062` (setup not repaired) | CLK to CLKD through the ten delay cells takes about 3.0 ns against the 2.5 ns virtual period, so that port path misses by about 0.5 ns. It is the line's length, and the nets may not be buffered |
 | `DRT-0349` (`LEF58_ENCLOSURE` without a cut class) | the router skips a rule of the kit's technology LEF, and the kit's DRC deck in `signoff` checks the routed layout instead |
 | `GUI-0010`, `GUI-0066`, `GUI-0076` | the report images of the final step |
