@@ -113,7 +113,7 @@ The ``bias`` bench feeds one ``lipipe_cdly`` from one ``lipipe_bias``, clocks it
 loads CLKD with 6 fF. VBN and VBP are averaged over the second clock period. The bias cell has its own supply
 source, so its current is seen alone.
 
-.. list-table:: Bias figures, ``signoff sim`` of the ``bias`` bench on the extracted netlists
+.. list-table:: Bias figures, ``signoff run`` on commit 12f6be8
    :header-rows: 1
 
    * - Figure
@@ -146,7 +146,7 @@ One bias cell serves up to sixteen delay cells in each clock phase, 32 in a two-
 bench holds that case. Each clock edge then couples into VBN and VBP through the sixteen cells' starvers and
 through the clock wiring, and VBN moves by about 0.2 V peak to peak and VBP by about 0.28 V. That looks large, but
 the starvers of ``lipipe_cdly`` are sized so that the switch in series with each of them shares the control of
-the current, and the rising ΔCLK moves by only 1.6 to 6.4 ps (see the ``lipipe_cdly`` datasheet, Shared bias). We
+the current, and the rising margin moves by only 1.6 to 6.4 ps (see the ``lipipe_cdly`` datasheet, Shared bias). We
 therefore kept the decoupling of the first design, MNC and MPC. In the schematic study behind the sizing, four
 times that decoupling cut the ripple by a fifth and moved the margin with sixteen cells by under 1 ps.
 
@@ -177,8 +177,10 @@ the table above gives.
 Runs
 ----
 
-The figures of `Operation`_ come from ``signoff sim signoff/lipipe.toml bias --corner tt,ss,ff`` on the netlists
-that ``signoff extract`` wrote for the layouts of this design. The replica's currents come from our own ngspice
+The figures of `Operation`_ come from ``signoff run signoff/lipipe.toml`` on commit 12f6be8, on the netlists that
+``signoff extract`` wrote for its layouts, except the ripple with one delay cell, which comes from ``signoff sim
+signoff/lipipe.toml bias --corner tt,ss,ff`` on the same layouts but for a Via1 of VBP that moved afterwards (VBN and
+VBP agreed with the full run to four digits). The replica's currents come from our own ngspice
 operating point of MNRA and MNRF at ``tt``, with the drain swept from 0.2 to 1.2 V. The schematic study of the
 decoupling ran sixteen schematic delay cells of an earlier sizing on one bias with 1 fF of clock coupling per cell
 on each bias net, at ``tt``, with the decoupling as drawn and four times as large. It is not part of the repository.

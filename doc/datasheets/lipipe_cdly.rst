@@ -110,7 +110,7 @@ The ``bias`` bench drives CLK at 400 MHz with 50 ps edges from one ``lipipe_bias
 inputs and 5 fF of wire) and lets A be high in one cycle and low in the next, so the gate evaluates 0 and then 1.
 Delays run from 50% of CLK to 50% of CLKD in the second clock period.
 
-.. list-table:: Delay figures at the corners, ``signoff run`` of this change
+.. list-table:: Delay figures at the corners, ``signoff run`` on commit 12f6be8
    :header-rows: 1
 
    * - Figure
@@ -163,7 +163,7 @@ least margin of all 27 points holds the 12 ps with a little to spare. With MN1 a
 least margin was 8.9 ps at ``ff``, 125 C and 1.32 V, and the present cell gives 15.4 ps (rising) and 14.2 ps
 (falling) there. The rows are ``dclk_margin_rise`` and ``dclk_margin_fall``.
 
-.. table:: ΔCLK, t_dis and margin, ``signoff run`` of this change
+.. table:: ΔCLK, t_dis and margin, ``signoff run`` on commit 12f6be8
 
    ======  ========  =======  ==============  ==============  ==========  ================  ================
    Corner  Temp (C)  VDD (V)  ΔCLK rise (ps)  ΔCLK fall (ps)  t_dis (ps)  Rise margin (ps)  Fall margin (ps)
@@ -217,7 +217,7 @@ Mismatch
 requires every sample to keep 12 ps. ``dclk_margin_sigma`` bounds the standard deviation at 2.7 ps, a third of the
 8 ps kept for mismatch.
 
-.. list-table:: Rising margin under mismatch at ``tt``, 30 samples, ``signoff run`` of this change
+.. list-table:: Rising margin under mismatch at ``tt``, 30 samples, ``signoff run`` on commit 12f6be8
    :header-rows: 1
 
    * - Figure
@@ -240,10 +240,10 @@ One ``lipipe_bias`` serves up to sixteen delay cells in each clock phase. The ``
 extracted delay cells on one bias, all on the same clock, each clocking its own extracted NOR4 that evaluates 0, and
 measures the first gate's margins. Besides the coupling inside the extracted cells, each cell adds 1 fF from its
 clock to VBN and 1 fF to VBP. That is our upper estimate for a clock wire on the Metal3 track beside a bias track
-along one cell pitch of about 10 µm. In the routed ``cdly_line`` block of this change, OpenROAD's extraction found
+along one cell pitch of about 10 µm. In the routed ``cdly_line`` block of commit 12f6be8, OpenROAD's extraction found
 0.14 fF between one clock net and VBN over the whole block, and none to VBP.
 
-.. list-table:: Sixteen cells on one bias, ``signoff run`` of this change
+.. list-table:: Sixteen cells on one bias, ``signoff run`` on commit 12f6be8
    :header-rows: 1
 
    * - Figure
@@ -287,7 +287,7 @@ static pipeline of the kit's ``sg13g2_dfrbp_1`` with two ``sg13g2_nor2_1`` a sta
 lipipe.rival`` times that pipeline from the kit's Liberty files. Its choices, which reproduce the architecture's
 2.07 and 1.34 GHz within 1%, are given in ``lipipe/rival.py``.
 
-.. list-table:: Highest two-phase rate, ``signoff run`` of this change
+.. list-table:: Highest two-phase rate, ``signoff run`` on commit 12f6be8
    :header-rows: 1
 
    * - Figure
@@ -345,7 +345,7 @@ load from 0.5 to 30 fF, and the characteriser adds a point where a midpoint betw
 edge is a large part of the delay, so the tables hold 7 x 5 points at ``tt`` and ``ff`` and 6 x 5 at ``ss``. The
 Verilog model takes its ``specify`` delays from the middle of the first grid (80 ps, 5 fF) as ``ff:tt:ss``.
 
-.. list-table:: Liberty figures at 80 ps input transition and 5 fF load, committed Liberty of this change
+.. list-table:: Liberty figures at 80 ps input transition and 5 fF load, Liberty files of commit 12f6be8
    :header-rows: 1
 
    * - Figure
@@ -443,9 +443,11 @@ separated why.
 Runs
 ----
 
-The figures of `Operation`_, `Margin`_ and `Speed`_ come from one ``signoff run signoff/lipipe.toml`` of this
-change, on the netlists that ``signoff extract`` wrote for its layouts (``spec/values.csv`` of that run). The cross
-corners come from ``make sweep`` on the same netlists. The Liberty figures are read with the characteriser's own
+The figures of `Operation`_, `Margin`_ and `Speed`_ come from one ``signoff run signoff/lipipe.toml`` on commit
+12f6be8, on the netlists that ``signoff extract`` wrote for its layouts (``spec/values.csv`` of that run). The cross
+corners come from ``make sweep`` on commit e2ecf99, whose cells are those of 12f6be8. The hand calculation's
+figures come from the steps of ``test_first_stage_fall_against_ngspice``, run with their figures printed, at ``tt``
+and ``ss`` on the same netlists. The Liberty figures are read with the characteriser's own
 reader from the committed Liberty files. The 8.9 ps of the stronger sizing come from a ``signoff sim`` of the
 ``dclk_margin`` bench with MN1 at 0.74 µm and MP1 at 1.12 µm, an intermediate step of the sizing that was not
 committed. The fast corner is simulated at its own -40 C and at the margin rows' points; leakage at the fast corner
