@@ -79,10 +79,12 @@ footer's two fingers stand at the left of the NMOS band and the two inputs follo
 pairs sit above the footer in the order MPD1, MPC1, VDD strap, MPC2, MPD2, so each CLK gate is one poly column
 through both bands. The keeper stands on the outer edge of the PMOS band, and the keeper inverter, the NAND2 and the
 output inverter follow to the right. The cell is as wide as the NOR4, because the keeper and not the shorter bank
-sets where the static section starts. NOD runs on Metal1 over both bands of the bank and then on the
-low track to the NAND, and CLKD runs on the high track. The only Metal2 in the cell is two short columns, one joining
-the NMOS and PMOS halves of NOD and one those of KB. Every signal pin covers a vertical Metal2 track. The extracted
-netlist carries 6.3 fF of wiring capacitance in all.
+sets where the static section starts. NOD runs on Metal1 over both bands of the bank and then on the low track to
+the NAND, and CLKD runs on the high track. As in the NOR4, a Metal1 tab rises from CLKD to a second Via1 landing at
+y = 2.10 µm on the Metal2 track at x = 2.88 µm, clear of input B's landing, so that the router reaches CLKD in any
+row (finding E1 of the design review). The only Metal2 in the cell is two short columns, one joining the NMOS and
+PMOS halves of NOD and one those of KB. Every signal pin covers a vertical Metal2 track. The extracted netlist of
+commit 12f6be8 carries 6.4 fF of wiring capacitance in all.
 
 Ports
 -----
@@ -91,7 +93,7 @@ Capacitances are charge over swing, as the Liberty views give them, and the tabl
 and fall figures. The antenna areas are those of the LEF. Each equals the summed W · L of the devices that the pin
 drives, for example 1.48 · 0.13 + 2 · 1.12 · 0.13 = 0.4836 µm² for CLK.
 
-.. list-table:: Ports (capacitance from the Liberty views written by ``make lib``, areas from the LEF of commit 7aaad27)
+.. list-table:: Ports (capacitance from the committed Liberty of commit 12f6be8, areas from its LEF)
    :header-rows: 1
 
    * - Port
@@ -99,6 +101,7 @@ drives, for example 1.48 · 0.13 + 2 · 1.12 · 0.13 = 0.4836 µm² for CLK.
      - Use
      - Capacitance, ``tt`` (fF)
      - Capacitance, ``ss`` (fF)
+     - Capacitance, ``ff`` (fF)
      - Antenna area (µm²)
    * - A, B
      - input
@@ -106,28 +109,33 @@ drives, for example 1.48 · 0.13 + 2 · 1.12 · 0.13 = 0.4836 µm² for CLK.
        t_dis and a margin (see `Two-phase timing`_).
      - 1.10 to 1.15
      - 1.08 to 1.13
+     - 1.12 to 1.16
      - gate 0.0962 each
    * - CLK
      - input, clock
      - stage clock, on the footer and on MPC1 and MPC2
      - 4.62
      - 4.41
+     - 4.86
      - gate 0.4836
    * - CLKD
      - input, clock
      - CLK delayed by the stage's own ``lipipe_cdly``, on MPD1, MPD2 and the NAND2
-     - 6.38
-     - 6.16
+     - 6.41
+     - 6.19
+     - 6.66
      - gate 0.533
    * - Y
      - output
      - NOD · CLKD, low in precharge. The Liberty allows up to 30 fF.
      -
      -
+     -
      - diffusion 0.8835
    * - VDD
      - supply
-     - 1.2 V at ``tt``, 1.08 V at ``ss``
+     - 1.2 V at ``tt``, 1.08 V at ``ss``, 1.32 V at ``ff``
+     -
      -
      -
      -
@@ -137,36 +145,40 @@ drives, for example 1.48 · 0.13 + 2 · 1.12 · 0.13 = 0.4836 µm² for CLK.
      -
      -
      -
+     -
 
 An input's rise capacitance is the mean of a rise in precharge and a rise in evaluation, because a chain's inputs
 may rise in either phase. The two differ by about two to one. For A at ``tt`` the Liberty's range runs from 0.82 to
 1.61 fF, since in evaluation NOD falls with the input and pulls on its gate through the drain overlap. The fall
-capacitance is 0.99 fF for A and 1.01 fF for B at ``tt``.
+capacitance is 0.99 fF for A and 1.01 fF for B at ``tt``. CLKD has 0.03 fF more than in the Liberty of commit
+195f15e, which we put down to the tab of its second landing.
 
 Operation
 ---------
 
-The plot shows the extracted NOR2 over three cycles at ``tt``. Its deck is that of the ``doe_timing`` bench, with
-the gate on its own supply and its own ``lipipe_cdly``, one ``lipipe_bias``, CLK at 400 MHz with 50 ps edges and
-11 fF on Y. A is high in the first and third cycle shown and low in the second, while B stays low. The NOR2 has a plot of its own,
-from the same run as the NOR4's. The
-shading marks the four phases of the table above, taken from where CLK and CLKD cross half the supply.
+The plot shows the extracted NOR2 over three cycles at ``tt``. Its deck is that of the ``doe_timing`` bench, with the
+gate on its own supply and its own ``lipipe_cdly``, one ``lipipe_bias``, CLK at 400 MHz with 50 ps edges and 11 fF on
+Y. A is high in the first and third cycle shown and low in the second, while B stays low. The NOR2 has a plot of its
+own, from the same run as the NOR4's. The shading marks the four phases of the table above, taken from where CLK and
+CLKD cross half the supply.
 
 .. figure:: lipipe_doenor2_1_waveform.svg
    :alt: CLK, CLKD, A, NOD and Y of the extracted NOR2 over three cycles at tt
 
    CLK, CLKD, A, NOD and Y of the extracted ``lipipe_doenor2_1`` at ``tt``, drawn by ``doc/plots/doe_waveform.py``
 
-In the first cycle A is already high when CLK rises, so NOD falls in the evaluation phase, well before CLKD opens
-the NAND2, and Y stays at 0. After CLK falls the footer isolates NOD, which stays low through the hold phase until
-CLKD falls and the precharge pulls it back to VDD. A falls during that precharge. In the second cycle NOD stays
-high, so Y rises t_out after CLKD rises, holds through the hold phase and falls t_out after CLKD falls. A rises
+In the first cycle A is already high when CLK rises, so NOD falls in the evaluation phase, before CLKD opens the
+NAND2, and Y stays at 0. ΔCLK tracks the NOR4's t_dis, so the NOR2, whose NOD falls sooner, has a little more margin
+than the NOR4 (see `Two-phase timing`_). After CLK falls the footer isolates NOD, which stays low through the hold
+phase until CLKD falls and the precharge pulls it back to VDD. A falls during that precharge. In the second cycle NOD
+stays high, so Y rises t_out after CLKD rises, holds through the hold phase and falls t_out after CLKD falls. A rises
 again in the precharge, ready for the third cycle, which repeats the first.
 
-Two details of the plot are easy to misread. When CLKD rises while NOD is high, NOD is pushed up to 1.42 V, about
-0.22 V above VDD, through the gate overlap of MPD1 and MPD2. Both precharge pairs are off by then and the keeper is
+Two details of the plot are easy to misread. When CLKD rises while NOD is high, NOD is pushed up to 1.47 V, about
+0.27 V above VDD, through the gate overlap of MPD1 and MPD2. Both precharge pairs are off by then and the keeper is
 weak, so NOD takes about a nanosecond to settle back. When CLKD falls while NOD is low, NOD is pulled to about
--0.14 V in the same way before the precharge lifts it. Y does not move in either case.
+-0.15 V in the same way before the precharge lifts it. Y does not move in either case. With the sharper CLKD edge
+of the present delay cell both steps are a little larger than with the first one, which gave 1.42 V and -0.14 V.
 
 Timing
 ------
@@ -182,39 +194,47 @@ follows.
 * t_out runs from CLKD at 50% to Y at 50%, on the rising and on the falling edge.
 * The precharge time runs from CLKD falling through 50% to NOD back at 90% of VDD.
 
-.. list-table:: Timing of the extracted gate (``signoff run`` on commit 7aaad27)
+.. list-table:: Timing of the extracted gate (``signoff run`` on commit 12f6be8)
    :header-rows: 1
 
    * - Figure
      - Spec row
      - ``tt``
      - ``ss``
+     - ``ff``
    * - t_dis (ps)
      - ``doe_nor2_tdis``
-     - 51.4
-     - 77.7
+     - 50.9
+     - 76.6
+     - 37.5
    * - t_out, CLKD rise to Y rise (ps)
      - ``doe_nor2_tout_rise``
-     - 103.7
-     - 169.4
+     - 93.3
+     - 150.8
+     - 61.3
    * - t_out, CLKD fall to Y fall (ps)
      - ``doe_nor2_tout_fall``
-     - 89.7
-     - 147.4
+     - 80.7
+     - 131.3
+     - 52.4
    * - precharge, CLKD fall to NOD at 90% of VDD (ps)
      - ``doe_nor2_precharge``
-     - 93.8
-     - 145.7
+     - 84.8
+     - 129.9
+     - 55.9
    * - keeper inverter threshold (V)
      -
      - 0.609
      - 0.553
+     - 0.668
 
 The threshold row comes from our own run of the same bench (see `Runs`_), which gave every other row of this table
-to the printed digits. Against the NOR4, t_dis is about 10% shorter and the precharge 13 to 14% shorter, because
-NOD and FOOT carry two input devices fewer. t_out is the NOR4's within 1.2 ps, since the output stage is the same.
-It is large mainly because the CLKD edge of ``lipipe_cdly`` is slow. On the schematic at ``tt`` that edge takes
-about 56 ps from 20% to 80% into about 10 fF of gate, and the keeper adds 3 to 5 ps to t_dis.
+to the printed digits. Against the NOR4, t_dis is about 11% shorter and the precharge 15% shorter, because NOD and
+FOOT carry two input devices fewer. t_out is the NOR4's within 1.6 ps, since the output stage is the same. It is
+now mostly the NAND2 and the output inverter. The present ``lipipe_cdly`` gives CLKD an edge of 29 ps from 20% to
+80% in the waveform run at ``tt``, where the first delay cell's took 54 ps, and t_out came down from 103.7 to
+93.3 ps rising and from 89.7 to 80.7 ps falling (``signoff run`` on commit 7aaad27 against this table). On the
+schematic the keeper adds 3 to 5 ps to t_dis (a schematic study reported with commit 6b954bc and not repeated).
 
 Liberty tables
 ~~~~~~~~~~~~~~
@@ -227,7 +247,7 @@ corners and the middle of the grid, and the characterisation stops if either is 
 more than 1% or 1 ps. The tables are 5 x 5, input transition from 10 to 500 ps by load from 0.5 to 30 fF, and
 the entries below are grid points.
 
-.. list-table:: CLKD rise to Y rise (ps), Liberty views of commit 2643dd4
+.. list-table:: CLKD rise to Y rise (ps), committed Liberty of commit 12f6be8
    :header-rows: 1
 
    * - Input transition (ps)
@@ -237,29 +257,41 @@ the entries below are grid points.
      - ``ss``, 2 fF
      - ``ss``, 5 fF
      - ``ss``, 12 fF
+     - ``ff``, 2 fF
+     - ``ff``, 5 fF
+     - ``ff``, 12 fF
    * - 30
-     - 65.6
+     - 65.5
      - 75.5
      - 96.1
-     - 100.0
-     - 115.5
-     - 147.8
+     - 99.9
+     - 115.4
+     - 147.7
+     - 46.6
+     - 53.2
+     - 66.5
    * - 80
      - 84.6
-     - 94.5
+     - 94.4
      - 115.1
      - 120.9
-     - 136.4
+     - 136.3
      - 168.6
+     - 61.5
+     - 68.2
+     - 81.8
    * - 200
      - 118.1
-     - 128.7
+     - 128.6
      - 149.9
      - 166.4
-     - 182.2
+     - 182.1
      - 214.5
+     - 83.5
+     - 90.9
+     - 105.1
 
-.. list-table:: CLKD fall to Y fall (ps), Liberty views of commit 2643dd4
+.. list-table:: CLKD fall to Y fall (ps), committed Liberty of commit 12f6be8
    :header-rows: 1
 
    * - Input transition (ps)
@@ -269,6 +301,9 @@ the entries below are grid points.
      - ``ss``, 2 fF
      - ``ss``, 5 fF
      - ``ss``, 12 fF
+     - ``ff``, 2 fF
+     - ``ff``, 5 fF
+     - ``ff``, 12 fF
    * - 30
      - 56.4
      - 64.5
@@ -276,6 +311,9 @@ the entries below are grid points.
      - 83.5
      - 96.6
      - 124.0
+     - 40.0
+     - 45.3
+     - 56.4
    * - 80
      - 76.6
      - 84.7
@@ -283,6 +321,9 @@ the entries below are grid points.
      - 105.5
      - 118.5
      - 146.0
+     - 55.5
+     - 61.2
+     - 72.5
    * - 200
      - 109.6
      - 118.5
@@ -290,15 +331,19 @@ the entries below are grid points.
      - 151.4
      - 164.9
      - 192.6
+     - 76.5
+     - 82.9
+     - 94.8
 
-At 80 ps and 5 fF, Y rises in 33.7 ps and falls in 26.3 ps from 20% to 80% at ``tt``, and in 52.6 and 42.5 ps at
-``ss``.
+At 80 ps and 5 fF, Y rises in 33.7 ps and falls in 26.3 ps from 20% to 80% at ``tt``, in 52.6 and 42.5 ps at
+``ss``, and in 23.3 and 18.9 ps at ``ff``. The ``tt`` and ``ss`` tables moved by less than 0.1 ps from those of commit
+195f15e, since only CLKD's landing changed in this cell.
 
 The script that draws the plot also prints CLKD's edges and t_out for the cycle in which Y rises, and reads the
-tables at those edges and 11 fF as a timer would. The tables come within 3% of that simulation at both corners.
-They are slightly fast on both edges. The characterisation drives CLKD with a straight ramp, while in the plot's
-deck CLKD comes from ``lipipe_cdly``, so the two edges differ in shape beyond their 20% to 80% time, which we take
-to be the reason.
+tables at those edges and 11 fF as a timer would. The tables come within 3.2% of that simulation at all three
+corners. They are slightly fast on both edges, by under 1% on the rise and by about 3% on the fall. The
+characterisation drives CLKD with a straight ramp, while in the plot's deck CLKD comes from ``lipipe_cdly``, so the
+two edges differ in shape beyond their 20% to 80% time, which we take to be the reason.
 
 .. list-table:: Liberty against the waveform run, 11 fF on Y
    :header-rows: 1
@@ -306,17 +351,21 @@ to be the reason.
    * - Figure
      - ``tt``
      - ``ss``
+     - ``ff``
    * - CLKD rise and fall, 20% to 80% (ps)
-     - 54.3, 50.8
-     - 88.4, 83.0
+     - 29.0, 29.2
+     - 46.2, 46.1
+     - 19.9, 20.2
    * - t_out rise, run and Liberty (ps)
-     - 103.8, 102.4 (0.987)
-     - 169.5, 167.2 (0.987)
+     - 93.3, 92.8 (0.994)
+     - 150.8, 149.8 (0.993)
+     - 61.4, 61.0 (0.995)
    * - t_out fall, run and Liberty (ps)
-     - 89.8, 87.1 (0.971)
-     - 147.4, 143.3 (0.972)
+     - 80.8, 78.4 (0.970)
+     - 131.3, 127.2 (0.968)
+     - 52.5, 51.0 (0.971)
 
-The run's t_out at ``tt`` is that of the ``doe_timing`` rows above within 0.1 ps.
+The run's t_out is that of the ``doe_timing`` rows above within 0.11 ps at each corner.
 
 Late arcs
 ~~~~~~~~~
@@ -328,27 +377,32 @@ again. The CLK arc covers a CLKD that is still high when CLK rises again with an
 high alone, since the two inputs are equal devices. The CLKD-exists row of
 the two-phase timing excludes that in a correctly clocked block, but the arc keeps the case visible to a timer.
 
-.. list-table:: Late arcs at 80 ps and 5 fF, Liberty views of commit 2643dd4
+.. list-table:: Late arcs at 80 ps and 5 fF, committed Liberty of commit 12f6be8
    :header-rows: 1
 
    * - Arc
      - Condition
      - ``tt`` (ps)
      - ``ss`` (ps)
+     - ``ff`` (ps)
    * - A rise to Y fall
      - ``CLK&CLKD&!B``
-     - 140.6
-     - 209.6
+     - 140.7
+     - 209.8
+     - 101.7
    * - B rise to Y fall
      - ``CLK&CLKD&!A``
-     - 141.1
-     - 210.4
+     - 141.2
+     - 210.5
+     - 102.0
    * - CLK rise to Y fall
      - ``CLKD&(A|B)``
-     - 138.1
-     - 211.5
+     - 138.2
+     - 211.6
+     - 95.3
 
-Y falls in 28.7 to 28.8 ps at ``tt`` and 46.6 ps at ``ss`` on every late arc at that point.
+Y falls in 28.7 to 28.8 ps at ``tt``, 46.6 ps at ``ss`` and 19.6 to 19.7 ps at ``ff`` on every late arc at that
+point.
 
 Input constraints
 ~~~~~~~~~~~~~~~~~
@@ -359,7 +413,7 @@ edge may come at the earliest, both from 50% to 50%. A negative value moves the 
 clock edge. The checks, their pass criteria and the ``doe_setup`` bench that shows them on the extracted NOR4 are
 set out in the ``lipipe_doenor4_1`` datasheet, section Input constraints. The NOR2's own figures follow.
 
-.. list-table:: Middle entries, 80 ps on the clock and on the input (ps), Liberty views of commit 2643dd4
+.. list-table:: Middle entries, 80 ps on the clock and on the input (ps), committed Liberty of commit 12f6be8
    :header-rows: 1
 
    * - Check
@@ -368,42 +422,54 @@ set out in the ``lipipe_doenor4_1`` datasheet, section Input constraints. The NO
      - B, ``tt``
      - A, ``ss``
      - B, ``ss``
+     - A, ``ff``
+     - B, ``ff``
    * - setup of a falling input against the rise of CLK
      - ``setup_rising``, ``fall_constraint``
-     - -86.8
-     - -86.7
-     - -113.9
-     - -113.3
+     - -72.1
+     - -71.2
+     - -93.8
+     - -93.4
+     - -54.3
+     - -53.5
    * - hold of a falling input against the rise of CLK
      - ``hold_rising``, ``fall_constraint``
-     - 125.0
-     - 123.2
-     - 165.8
-     - 164.2
+     - 126.3
+     - 124.3
+     - 167.8
+     - 167.5
+     - 98.7
+     - 97.8
    * - hold of a rising input against the fall of CLK
      - ``hold_falling``, ``rise_constraint``
-     - -79.2
-     - -80.1
-     - -104.9
-     - -105.5
+     - -83.8
+     - -85.6
+     - -114.2
+     - -114.4
+     - -62.7
+     - -63.5
    * - setup of a rising input against the rise of CLKD
      - ``setup_rising``, ``rise_constraint``
      - -4.4
-     - -4.5
-     - -12.3
+     - -3.0
+     - -10.4
      - -10.5
+     - 2.5
+     - 1.5
 
-For example, at ``tt`` with 80 ps edges A may fall as late as 87 ps after CLK rises and the gate still gives a 1
-in time, while for a 0 it must stay high until 125 ps after CLK rises. An input for the next cycle may rise up to
-79 ps before CLK falls, and an input that rises while CLK is high must rise by 4.4 ps after CLKD rises, or Y starts
-to rise before NOD has fallen. The checks against CLK take CLKD from the gate's own ``lipipe_cdly``, so they hold
-for the present ΔCLK.
+For example, at ``tt`` with 80 ps edges A may fall as late as 72 ps after CLK rises and the gate still gives a 1
+in time, while for a 0 it must stay high until 126 ps after CLK rises. An input for the next cycle may rise up to
+84 ps before CLK falls, and an input that rises while CLK is high must rise by 4.4 ps after CLKD rises, or Y starts
+to rise before NOD has fallen. At ``ff`` it must rise 2.5 ps before CLKD does. The checks against CLK take CLKD
+from the gate's own ``lipipe_cdly``, so they hold for the present ΔCLK. With the first delay cell the setup of A
+was -86.8 ps at ``tt``.
 
 A is run over the whole grid of 10, 80 and 500 ps on the clock by the same three on the input, with a bisection
 that stops at 2 ps. B runs the middle point only and takes A's table moved by its difference there, which the
-characteriser refuses beyond 20 ps. The differences are 1.8 ps at most, within the search's resolution.
+characteriser refuses beyond 20 ps. The differences are 2.0 ps at most (the hold against CLK at ``tt``), about the
+search's resolution.
 
-.. list-table:: Setup of a falling A against the rise of CLK at ``tt`` (ps), Liberty views of commit 2643dd4
+.. list-table:: Setup of a falling A against the rise of CLK at ``tt`` (ps), committed Liberty of commit 12f6be8
    :header-rows: 1
 
    * - CLK transition (ps)
@@ -411,23 +477,24 @@ characteriser refuses beyond 20 ps. The differences are 1.8 ps at most, within t
      - A transition 80 ps
      - A transition 500 ps
    * - 10
-     - -36.2
-     - -66.2
-     - -122.4
+     - -27.1
+     - -49.6
+     - -98.3
    * - 80
-     - -60.6
-     - -86.8
-     - -141.2
+     - -49.6
+     - -72.1
+     - -115.2
    * - 500
-     - -121.3
-     - -142.0
-     - -194.5
+     - -102.1
+     - -122.7
+     - -164.0
 
 The rising input's hold is related to the fall of CLK and not of CLKD, because the footer isolates NOD in the hold
 phase. An input that rises after CLK has fallen only shares NOD's charge with FOOT, and Y stays right however close
-to the fall of CLKD it comes. The ``doe_setup`` bench shows this for the NOR4 only. We ran all four checks of A at
-the middle point at ``tt`` a second time in plain decks, 3 ps either side of each entry (see `Runs`_). In each, A on
-the safe side passed and A on the other side failed.
+to the fall of CLKD it comes. The ``doe_setup`` bench shows this for the NOR4 only. With the first delay cell and
+the Liberty of commit 2643dd4, we ran all four checks of A at the middle point at ``tt`` a second time in plain
+decks, 3 ps either side of each entry (see `Runs`_). In each, A on the safe side passed and A on the other side
+failed. That run was not repeated with the present cell, and no test runs the NOR2's checks.
 
 Energy
 ------
@@ -439,73 +506,88 @@ On the rise of CLKD the C · V² of Y's load is subtracted as well, since a time
 that the driver of a pin spends on the pin itself is not included, because a timer counts it from the pin's
 capacitance.
 
-.. list-table:: Energy at 80 ps input transition and, for CLKD, 5 fF on Y (Liberty views of commit 2643dd4)
+.. list-table:: Energy at 80 ps input transition and, for CLKD, 5 fF on Y (committed Liberty of commit 12f6be8)
    :header-rows: 1
 
    * - Edge
      - Deck
      - ``tt`` (fJ)
      - ``ss`` (fJ)
+     - ``ff`` (fJ)
    * - CLKD rise, Y rises
      - evaluation, inputs low
-     - 1.73
-     - 1.64
+     - 1.69
+     - 1.62
+     - 1.77
    * - CLKD fall, Y falls
      - hold phase, inputs low
-     - 12.23
-     - 9.83
+     - 12.26
+     - 9.85
+     - 15.33
    * - CLKD rise, Y stays low
      - evaluation, A high, CLKD's own energy
-     - -2.72
-     - -2.16
+     - -2.74
+     - -2.17
+     - -3.40
    * - CLKD fall, Y stays low
      - precharge of NOD from 0, CLKD's own energy
-     - 20.86
-     - 16.55
+     - 20.92
+     - 16.60
+     - 26.13
    * - CLK rise
      - evaluation starts, inputs low
      - -3.12
-     - -2.35
+     - -2.34
+     - -4.01
    * - CLK fall
      - hold phase starts, inputs low
      - 2.73
      - 2.06
+     - 3.57
    * - A rise
      - precharge
      - 1.45
      - 1.16
+     - 1.84
    * - A fall
      - precharge
      - 0.53
      - 0.42
+     - 0.65
 
-Over the whole grid the energy of Y's arcs runs from 1.49 to 2.36 fJ rising and from 12.01 to 13.40 fJ falling at
-``tt``, and from 1.34 to 2.05 fJ and 9.58 to 10.28 fJ at ``ss``. B takes 1.34 fJ rising and 0.66 fJ falling at ``tt``. CLK's rising
-energy is negative. As CLK rises, MPC1 and MPC2 turn off, and we read the figure as the charge that CLK pushes
-through their gates flowing back into VDD. Over a cycle the two CLK edges nearly cancel, at -0.39 fJ at ``tt``. A rising input costs less than in the NOR4,
-whose FOOT carries two input devices more.
+Over the whole grid the energy of Y's arcs runs from 1.45 to 2.33 fJ rising and from 12.05 to 13.43 fJ falling at
+``tt``, from 1.31 to 2.03 fJ and 9.61 to 10.31 fJ at ``ss``, and from 1.62 to 5.10 fJ and 15.03 to 19.68 fJ at
+``ff``. At ``ff`` the highest figures all lie in the row of 500 ps CLKD edges, as in the NOR4. B takes 1.34 fJ
+rising and 0.66 fJ falling at ``tt``. CLK's rising energy is negative. As CLK rises, MPC1 and MPC2 turn off, and we
+read the figure as the charge that CLK pushes through their gates flowing back into VDD. Over a cycle the two CLK
+edges nearly cancel, at -0.38 fJ at ``tt``. A rising input costs less than in the NOR4, whose FOOT carries two
+input devices more.
 
 CLKD's own energy covers the cycle that evaluates 0, where Y does not move and no arc of Y can hold it. Its deck
 keeps A high through evaluation, so NOD is at 0 when CLKD falls, and the precharge then draws NOD's whole charge
-from the supply. This answers the gap of earlier versions of these views, which held no energy for a cycle in
-which NOD discharges. As a hand check, our run of the ``doe_timing`` bench (see `Runs`_) measured 13.9 fF of
-charge over NOD's swing at ``tt``, and 13.9 fF · (1.2 V)² is 20.0 fJ against the table's 20.86 fJ. At ``ss`` its
-13.4 fF give 15.6 fJ against 16.55 fJ. The tables are 4 to 6% higher, which we take to be the keeper inverter and
-the NAND2 switching as NOD rises.
+from the supply. As a hand check, our run of the ``doe_timing`` bench (see `Runs`_) measured 12.05 fF of charge
+over NOD's swing at ``tt``, and 12.05 fF · (1.2 V)² is 17.4 fJ against the table's 20.92 fJ. At ``ss`` its
+11.74 fF give 13.7 fJ against 16.60 fJ. The tables are about 21% higher. We take part of that to be the keeper
+inverter and the NAND2 switching as NOD rises, and part to be the bench's window, which since commit 12f6be8 opens
+only when CLKD crosses half the supply. We have not separated the two. With the first delay cell and the bench's
+first window the figures were 13.9 and 13.4 fF, and the tables were 4 to 6% higher (our run on the netlists of
+commit 7aaad27).
 
 CLKD's own energy holds only while an input is high (``when`` on any input), which is when NOD has fallen, so a
 power tool does not add it to the energy of Y's arcs on an edge that moves Y. The condition is read at the edge,
 so an input that rises in the hold phase of a cycle that evaluated 1 still makes a tool count about 21 fJ at
-``tt`` for that cycle's CLKD fall, where NOD is in fact high. The condition came in the commit after 2643dd4,
-and no energy changed with it. *DOE NOR4 against
-sg13g2_nor4_1* gives whole cycles of the NOR4 only.
+``tt`` for that cycle's CLKD fall, where NOD is in fact high. *DOE NOR4 against sg13g2_nor4_1* gives whole cycles
+of the NOR4 only.
 
-The waveform run checks the CLKD energies at one point. There the gate's supply gave 1.50 fJ over the rise of
-CLKD, after the 15.8 fJ of the load's C · V², and 12.39 fJ over its fall at ``tt``, in the cycle in which Y rises.
-The tables give 1.97 and 12.45 fJ at the same edges and 11 fF. At ``ss`` the run gave 1.58 and 9.61 fJ and the
-tables 1.73 and 9.91 fJ. In the cycles that evaluate 0 the fall of CLKD drew 20.80 fJ at ``tt``, against
-20.96 fJ from CLKD's own table at the run's 49 ps edge, and its rise gave -2.55 fJ against -2.73 fJ. At ``ss`` the
-run's window closes before NOD has finished its precharge, so we took no such figure there.
+The waveform run checks the CLKD energies of the cycle in which Y rises. As the ``lipipe_doenor4_1`` datasheet
+explains, the plot script's windows now take in the CLK edge, so we set the run beside the sum of the CLK and CLKD
+tables at the run's edges and 11 fF. At ``tt`` the supply gave -1.08 fJ over the rise, after the 15.8 fJ of the
+load's C · V², and 15.28 fJ over the fall, where the tables give -3.10 + 2.05 = -1.05 fJ and 2.73 + 12.57 =
+15.30 fJ. At ``ff`` the run gave -1.80 and 19.10 fJ, and the tables -1.74 and 19.14 fJ. At ``ss`` the windows hold
+only part of CLK's edge, and the run's -0.38 and 11.68 fJ lie 0.14 and 0.44 fJ from the sums of -0.52 and
+12.12 fJ. With the first delay cell the fall of CLKD in the cycles that evaluate 0 drew 20.80 fJ at ``tt``,
+against 20.96 fJ from CLKD's own table, and its rise gave -2.55 fJ against -2.73 fJ (our run on the netlists of
+commit 7aaad27 and the Liberty of commit 2643dd4). That check was not repeated.
 
 Leakage
 -------
@@ -514,39 +596,49 @@ The Liberty gives the leakage of seven states, each from an operating point with
 open. The clock and input drivers are counted, because they feed the gates' tunnel current. The cell's leakage is
 the mean of the states.
 
-.. list-table:: Leakage (pW), Liberty views of commit 2643dd4
+.. list-table:: Leakage (pW), committed Liberty of commit 12f6be8
    :header-rows: 1
 
    * - State
      - ``tt``
      - ``ss``
+     - ``ff``
    * - precharge, inputs low
      - 255.7
      - 889.6
+     - 571.7
    * - precharge, inputs high
      - 280.6
      - 1055.2
+     - 576.7
    * - evaluation, inputs low
      - 295.9
      - 1077.5
+     - 702.3
    * - evaluation, A high (NOD low)
      - 290.4
      - 1859.4
+     - 688.3
    * - output open, inputs low
      - 321.5
      - 1420.3
+     - 701.9
    * - output open, A high (NOD low)
      - 244.2
      - 1160.7
+     - 720.2
    * - hold, inputs low
      - 281.3
      - 1232.4
+     - 571.2
    * - cell, mean of the states
      - 281.4
      - 1242.1
+     - 647.5
 
-The two states with NOD low leak exactly as much as in ``lipipe_doenor4_1``. With NOD and FOOT both at ground the
-inputs that stay low see no drain voltage, and the rest of the gate is the same in both cells.
+The ``ff`` column lies below the ``ss`` column because the fast corner runs at -40 C and the slow one at 125 C. The
+two states with NOD low leak exactly as much as in ``lipipe_doenor4_1`` at every corner. With NOD and FOOT both at
+ground the inputs that stay low see no drain voltage, and the rest of the gate is the same in both cells.
 
 Precharge pulse
 ---------------
@@ -556,32 +648,42 @@ sends no pulse on Y into the next stage while that stage evaluates. The ``pulse`
 the NOR4 only, and this datasheet takes their figures from ``lipipe_doenor4_1``. The NOR2 has the same precharge
 pairs, keeper, NAND2 and output inverter, so the same mechanism holds, but its own pulse was not simulated.
 
-.. list-table:: Highest Y of the NOR4 after evaluating 0 (``signoff run`` on commit 7aaad27)
+.. list-table:: Highest Y of the NOR4 after evaluating 0 (``signoff run`` on commit 12f6be8)
    :header-rows: 1
 
    * - Precharge
      - Netlist of the gate
      - y_peak_v, ``tt``
      - y_peak_v, ``ss``
+     - y_peak_v, ``ff``
      - y_peak_cycle_v, ``tt``
      - y_peak_cycle_v, ``ss``
+     - y_peak_cycle_v, ``ff``
    * - two series pairs on CLK and CLKD
      - extracted
-     - 0.65 mV
-     - 0.49 mV
-     - 0.65 mV
-     - 0.49 mV
+     - 1.16 mV
+     - 0.91 mV
+     - 1.42 mV
+     - 1.16 mV
+     - 0.91 mV
+     - 1.42 mV
    * - one 2.24 µm PMOS on CLK
      - schematic variant
-     - 1.246 V
-     - 1.121 V
-     - 1.246 V
-     - 1.121 V
+     - 0.0965 V
+     - 0.0841 V
+     - 0.0910 V
+     - 0.0965 V
+     - 0.0841 V
+     - 0.0910 V
 
 y_peak_v is the highest Y between the fall of CLK and the next rise of CLKD, and y_peak_cycle_v the highest Y over
 whole cycles. The locked row ``doe_precharge_pulse`` bounds y_peak_v between -0.1 and 0.12 V. The series pairs meet
-it with Y below 1 mV, and a single precharge device would miss it by a full-swing pulse. The ``lipipe_doenor4_1``
-datasheet gives the benches and the pulse's width.
+it with Y near 1 mV at all three corners. With the present delay cell a single precharge device would meet it too.
+ΔCLK is now close to t_dis, so the pulse that the series pairs exist to stop is short and small, under 0.1 V at
+every corner. With the first delay cell, whose ΔCLK was about 300 ps, the same variant sent a full-swing pulse of
+1.246 V at ``tt`` (``signoff run`` on commit 7aaad27). What the series pairs now buy is a pulse near 1 mV instead
+of near 0.1 V, and the hold phase on which the gate's Liberty statetable, Verilog model and input checks rest. The
+``lipipe_doenor4_1`` datasheet gives the benches and the pulse's width.
 
 Keeper
 ------
@@ -593,7 +695,7 @@ the CDL. The keeper is the NOR4's, so KPDN is higher here because the pull-down 
 bench precharges the gate, raises CLK and, 0.5 ns later, CLKD, holds both high for 1 µs with 10 fF on Y, and prints
 how far NOD and Y fall below VDD. The rows allow 0.12 V.
 
-.. list-table:: Keeper strength and droop after 1 µs (``signoff run`` on commit 7aaad27)
+.. list-table:: Keeper strength and droop after 1 µs (``signoff run`` on commit 12f6be8)
    :header-rows: 1
 
    * - Figure
@@ -601,7 +703,11 @@ how far NOD and Y fall below VDD. The rows allow 0.12 V.
      - ``tt`` 125 C
      - ``ss`` 25 C
      - ``ss`` 125 C
+     - ``ff`` 25 C
+     - ``ff`` 125 C
    * - KPDN (``doe_kpdn_nor2``)
+     - 0.0527
+     - 0.0527
      - 0.0527
      - 0.0527
      - 0.0527
@@ -611,22 +717,26 @@ how far NOD and Y fall below VDD. The rows allow 0.12 V.
      - 7.2
      - 0.027
      - 1.3
+     - 1.7
+     - 25.5
    * - Y droop, mV (``doe_keeper_hold_nor2_y``)
-     - 0.030
-     - 0.021
+     - 0.031
+     - 0.022
      - 0.26
      - 0.18
+     - 0.041
+     - 0.049
 
-The fast corner was not simulated in sign-off. The configured corners are ``tt`` and ``ss`` (finding R8), while
-finding D6 places the keeper's worst case at ``ff`` with 125 C, where the pull-down network leaks most. The hold rows
-at ``ff`` wait for the fast corner to join the corners, and a pending row keeps them open until then. We ran the
-hold deck outside the sign-off at ``ff`` 1.32 V 125 C (see `Runs`_). NOD fell by 25.6 mV on the schematic and by 25.5 mV on the
-extracted netlist, and Y by less than 0.1 mV, well within the 0.12 V of the rows.
+The hold rows run at ``ff`` as well, since the fast corner joined the configuration (findings R8 and D6). Finding
+D6 places the keeper's worst case at ``ff`` with 125 C, where the pull-down network leaks most, and there NOD fell
+by 25.5 mV and Y by 0.05 mV, well within the 0.12 V of the rows and half the NOR4's droop. Before the fast corner
+joined, a hand run of the same deck at ``ff`` 1.32 V 125 C had given 25.5 mV on the extracted netlist and 25.6 mV
+on the schematic (our run on the netlists of commit 7aaad27).
 
-The bench has a weakness at ``ss`` 25 C. In a schematic study of the NOR4 with the keeper removed, NOD collapsed
-within 1 µs at ``tt`` 25 C, ``tt`` 125 C and ``ss`` 125 C, but not at ``ss`` 25 C, where the slow models leak so
-little that the bench cannot tell a keeper from none. The NOR2 leaks through two inputs instead of four, so we
-expect the same blind spot, but the NOR2 without its keeper was not run.
+The bench has a weakness at ``ss`` 25 C. In a schematic study of the NOR4 with the keeper removed (reported with
+commit 6b954bc), NOD collapsed within 1 µs at ``tt`` 25 C, ``tt`` 125 C and ``ss`` 125 C, but not at ``ss`` 25 C,
+where the slow models leak so little that the bench cannot tell a keeper from none. The NOR2 leaks through two
+inputs instead of four, so we expect the same blind spot, but the NOR2 without its keeper was not run.
 
 Hand calculation
 ----------------
@@ -643,33 +753,43 @@ threshold and the stack current are the NOR4's, since MPI, MNI, MNA and MNF have
    * - Term
      - ``tt``
      - ``ss``
+     - ``ff``
    * - NOD, gates of MPI, MNI, MPN2, MNN2 (fF)
      - 4.77
      - 4.58
+     - 4.96
    * - NOD, overlaps (fF)
-     - 2.84
+     - 2.83
      - 2.73
+     - 2.95
    * - NOD, drain junctions at zero bias (fF)
      - 1.57
      - 1.69
+     - 1.44
    * - NOD, wiring (fF)
-     - 2.05
-     - 2.05
+     - 2.06
+     - 2.06
+     - 2.06
    * - NOD, total (fF)
-     - 11.22
-     - 11.05
+     - 11.23
+     - 11.06
+     - 11.42
    * - FOOT, total of overlaps, junctions and wiring (fF)
      - 3.32
      - 3.36
+     - 3.28
    * - keeper inverter threshold (V)
      - 0.609
      - 0.553
+     - 0.668
    * - stack current, MNA over MNF (µA)
      - 206
      - 112
+     - 334
    * - FOOT after the precharge, and while the stack conducts (V)
      - 0.715, 0.114
      - 0.613, 0.096
+     - 0.839, 0.143
 
 .. list-table:: t_dis from the hand calculation against ngspice (our run, see `Runs`_)
    :header-rows: 1
@@ -677,75 +797,88 @@ threshold and the stack current are the NOR4's, since MPI, MNI, MNA and MNF have
    * - Part
      - ``tt`` (ps)
      - ``ss`` (ps)
+     - ``ff`` (ps)
    * - C · ΔV / I for NOD
      - 32.2
      - 52.3
+     - 22.3
    * - FOOT's charge over I
      - 9.7
      - 15.6
+     - 6.8
    * - quarter of the CLK edge
+     - 12.5
      - 12.5
      - 12.5
    * - estimate
      - 54.4
-     - 80.3
+     - 80.4
+     - 41.6
    * - simulated t_dis
-     - 51.4
-     - 77.7
+     - 50.9
+     - 76.6
+     - 37.5
    * - C · ΔV / I over simulated
      - 0.63
-     - 0.67
+     - 0.68
+     - 0.59
    * - estimate over simulated
-     - 1.06
-     - 1.03
+     - 1.07
+     - 1.05
+     - 1.11
 
 The plain C · ΔV / I gives about two thirds of the simulated t_dis here as for the NOR4, and the two added terms
-bring the estimate within 6%. The charge that the precharge draws over NOD's swing was 13.9 fF at ``tt`` and
-13.4 fF at ``ss`` in the same bench, and the model puts it at 13.2 and 13.0 fF (0.95 and 0.97). The test in
+bring the estimate within 11%. The charge that the precharge draws over NOD's swing was 12.05 fF at ``tt``,
+11.74 fF at ``ss`` and 12.51 fF at ``ff`` in the same bench, whose window since commit 12f6be8 is the time the
+gate's CLKD is low, and the model puts it at 13.21, 12.97 and 13.51 fF (1.10, 1.10 and 1.08). The test in
 ``tests/test_handcalc.py`` covers the NOR4 at ``tt`` only, so these NOR2 figures are single evaluations and not
 tested.
 
 Two-phase timing
 ----------------
 
-With the present ``lipipe_cdly``, ΔCLK is 301.0 ps rising and 294.5 ps falling at ``tt``, and 523.5 ps and
-499.2 ps at ``ss`` (rows ``dclk_rise_tt``, ``dclk_fall_tt``, ``dclk_rise_ss`` and ``dclk_fall_ss`` of the same
-run). That is 5.7 to 6.7 times the NOR2's t_dis. The gate alone would allow ΔCLK near t_dis plus a margin, and the
-rest of ΔCLK is time that every half period pays. This is finding D1. The lower bounds of the ΔCLK rows, which the
-``lipipe_cdly`` datasheet describes, still rest on a schematic estimate made before the gate was drawn, and they are
-set again with ΔCLK tracking.
+With the present ``lipipe_cdly``, ΔCLK is 84.2 ps rising and 88.6 ps falling at ``tt``, 134.2 and 136.0 ps at
+``ss``, and 58.0 and 60.2 ps at ``ff`` (rows ``dclk_rise_tt``, ``dclk_rise_points`` at each corner's own point and
+``dclk_fall`` of the same run). That is 1.5 to 1.8 times the NOR2's t_dis. The reference of ``lipipe_bias`` is a
+copy of the DOE footer and one input, and the margin rows of the ``lipipe_cdly`` datasheet bound ΔCLK over the
+NOR4's t_dis. A NOR2 on the same cells has that margin and the 11% by which its own discharge is shorter. The
+first delay cell gave 301.0 and 294.5 ps at ``tt``, 5.7 to 6.7 times the NOR2's t_dis, which was finding D1.
 
 As a worked example, take the thesis experiment at 400 MHz, 50% DTC and no skew, so T/2 is 1250 ps. The next stage
 sees this stage's Y until CLKD falls, so the capture row takes the falling ΔCLK. Y rises a rising ΔCLK and t_out
 after CLK, so the output-ready row takes the rising one. We add the precharge window, which the architecture pairs
 with output ready.
 
-.. list-table:: Conditions at 400 MHz, 50% DTC, no skew (``signoff run`` on commit 7aaad27)
+.. list-table:: Conditions at 400 MHz, 50% DTC, no skew (``signoff run`` on commit 12f6be8)
    :header-rows: 1
 
    * - Condition
      - Expression with s = 0
      - ``tt`` (ps)
      - ``ss`` (ps)
+     - ``ff`` (ps)
    * - capture
      - t_dis + margin < ΔCLK fall
-     - 51.4 < 294.5, leaving 243 for the margin
-     - 77.7 < 499.2, leaving 421 for the margin
+     - 50.9 < 88.6, leaving 37.7 for the margin
+     - 76.6 < 136.0, leaving 59.3 for the margin
+     - 37.5 < 60.2, leaving 22.7 for the margin
    * - output ready
      - ΔCLK rise + t_out rise < T/2
-     - 301.0 + 103.7 = 404.7 < 1250
-     - 523.5 + 169.4 = 692.9 < 1250
+     - 84.2 + 93.3 = 177.5 < 1250
+     - 134.2 + 150.8 = 285.0 < 1250
+     - 58.0 + 61.3 = 119.3 < 1250
    * - precharge
      - ΔCLK fall + precharge < (1 - DTC) · T
-     - 294.5 + 93.8 = 388.3 < 1250
-     - 499.2 + 145.7 = 644.9 < 1250
+     - 88.6 + 84.8 = 173.4 < 1250
+     - 136.0 + 129.9 = 265.9 < 1250
+     - 60.2 + 55.9 = 116.1 < 1250
 
-Every row holds with hundreds of picoseconds to spare. Counting the t_out fall that extends the input, as the
-architecture does, the capture margin grows to 333 ps at ``tt`` and 569 ps at ``ss``. Solved for the period, output
-ready and precharge ask for T/2 of at least 405 ps at ``tt`` and 693 ps at ``ss``, about 1.24 GHz and 0.72 GHz.
-With ΔCLK cut to t_dis and no margin yet, the same two rows would ask for 155 ps and 247 ps, about 3.2 GHz and
-2.0 GHz, and each picosecond of margin added to ΔCLK adds two to the period. These are bounds from two rows and not
-a simulated chain. The rate sweep, which is not written yet, will measure the chain's highest rate.
+Every row holds at 400 MHz. Counting the t_out fall that extends the input, as the architecture does, the capture
+margin grows to 118.4 ps at ``tt``, 190.6 ps at ``ss`` and 75.1 ps at ``ff``. Unlike the NOR4, the NOR2's
+output-ready row is the longer of the two at every corner, since its precharge is 15% shorter. Both rows stay below
+the NOR4's, so in this estimate a chain of NOR2 is at least as fast as the NOR4 of the rate rows in the
+``lipipe_cdly`` datasheet. These are bounds from two rows and not a simulated chain. The rate sweep, which is not
+written yet, will measure the chain's highest rate.
 
 Views
 -----
@@ -758,48 +891,49 @@ Views
      - State
    * - layout
      - ``build/gds``, written by ``python -m lipipe gds``
-     - passed the DRC, abutment, LVS and pex checks of ``signoff run`` on commit 7aaad27. GDS is built and never
+     - passed the DRC, abutment, LVS and pex checks of ``signoff run`` on commit 12f6be8. GDS is built and never
        committed.
    * - schematic
      - ``cells/lipipe_doenor2_1.cdl``
      - reference for LVS, KPDN and the hand calculation
    * - LEF
      - ``lef/lipipe_doenor2_1.lef``
-     - pins on Metal1 over Metal2 tracks, with the antenna gate areas of the inputs and clocks and the diffusion
-       area of Y. Passed the LEF check.
+     - pins on Metal1 over Metal2 tracks, with CLKD's second landing, the antenna gate areas of the inputs and
+       clocks and the diffusion area of Y. Passed the LEF check of ``signoff run`` on commit 12f6be8.
    * - Verilog behaviour
      - ``verilog/lipipe_doenor2_1.v``
      - a primitive for NOD that keeps the hold phase, then the NAND2 and the inverter. Passed the logic check of
-       ``signoff run`` on the tree of commit d799578, whose vectors step CLK and CLKD through evaluation, hold and
-       precharge (finding R7). In the same run the logic check caught the planted fault that keeps Y through
-       precharge in this model.
+       ``signoff run`` on commit 12f6be8, whose vectors step CLK and CLKD through evaluation, hold and precharge
+       (finding R7). The fault check of the same run passed, so the logic check catches the planted fault that
+       keeps Y through precharge in this model.
    * - Liberty
-     - ``lib/lipipe_tt.lib``, ``lib/lipipe_ss.lib``, written by ``make lib``
+     - ``lib/lipipe_ff.lib``, ``lib/lipipe_tt.lib``, ``lib/lipipe_ss.lib``, written by ``make lib``
      - edge arcs from CLKD, late arcs, pin capacitances, energies, leakage of seven states, the statetable of
-       NOD and four checks on each input. The views of commit d799578, which lacked only CLKD's own energy,
-       passed the Liberty check of that run.
+       NOD and four checks on each input. Passed the Liberty check of ``signoff run`` on commit 12f6be8. Its arcs
+       check failed only on the delay cell's leakage, a tool limit listed in ``signoff/pending``, and did not
+       simulate the late arcs, the energy of A or the input checks of the DOE gates.
    * - Verilog timing
      - ``specify`` block of ``verilog/lipipe_doenor2_1.v``
      - ``(CLKD => Y)``, the late arcs, and for each input ``$setuphold`` against the rise of CLK, ``$hold``
        against its fall and ``$setup`` against the rise of CLKD. The values are the middle entries of the tables,
-       with ``tt`` as min and typ and ``ss`` as max. Negative limits in ``$hold`` and ``$setup`` are outside the
-       Verilog standard, and Icarus Verilog ignores timing checks, so a simulation there flags no violation.
+       written as ``ff:tt:ss``. Negative limits in ``$hold`` and ``$setup`` are outside the Verilog standard, and
+       Icarus Verilog ignores timing checks, so a simulation there flags no violation.
    * - comparison with ``sg13g2_nor4_1``
      - *DOE NOR4 against sg13g2_nor4_1*
      - covers the NOR4 only
    * - waveform plot
      - ``doc/plots/doe_waveform.py``
-     - generated SVG beside this datasheet, from the extracted netlists at ``tt``
+     - generated SVG beside this datasheet, from the extracted netlists of commit 12f6be8 at ``tt``
 
 Not run
 -------
 
-* Input constraints at ``ss`` and on B. Our second simulation of the checks covers A at ``tt`` only, and the
-  ``doe_setup`` bench runs the NOR4 only.
-* Fast corner. Neither the sign-off nor the Liberty covers ``ff``, and the keeper's ``ff`` 125 C figure above comes
-  from a hand run of the hold deck only.
-* Waveforms at ``ss``. The plot is drawn at ``tt`` only. At ``ss`` the script ran for the comparisons of t_out and
-  energy with the Liberty, and its plot was not kept.
+* Input constraints in plain decks. The runs of A at ``tt`` were made with the first delay cell and not repeated,
+  no test covers the NOR2's checks, and the ``doe_setup`` bench runs the NOR4 only.
+* Waveforms at ``ss`` and ``ff``. The plot is drawn at ``tt`` only. At ``ss`` and ``ff`` the script ran for the
+  comparisons of t_out and energy with the Liberty, and its plots were not kept.
+* CLKD's own energy against a waveform run. The plot script's windows now take in the CLK edge, and no table holds
+  a CLK edge with an input high (see `Energy`_).
 * Rate sweep. The chain's highest rate and the DTC and skew windows have not been simulated.
 * Keeper at ``ss`` 25 C. The NOR4's bench cannot tell a keeper from none there, and the NOR2 without its keeper
   was not run (see `Keeper`_).
@@ -809,28 +943,33 @@ Not run
 Runs
 ----
 
-Unless a table says otherwise, the figures come from ``signoff run signoff/lipipe.toml`` on commit 7aaad27, all
-checks at ``tt`` (1.2 V, 25 C) and ``ss`` (1.08 V, 125 C, with the hold rows also at 25 C) on the netlists that
-``signoff extract`` wrote. Its verdict was open on the Liberty, arcs and spec checks, and every row in this
-datasheet that has a limit was met.
+Unless a table says otherwise, the figures come from ``signoff run signoff/lipipe.toml`` on commit 12f6be8, with
+checks at ``tt`` (1.2 V, 25 C), ``ss`` (1.08 V, 125 C) and ``ff`` (1.32 V, -40 C), the hold rows at 25 and 125 C,
+on the netlists that ``signoff extract`` wrote. Its verdict was open on the arcs and spec checks, each failure
+listed in ``signoff/pending``, and every row in this datasheet that has a limit was met.
 
-The Liberty figures come from the Liberty views written by ``make lib`` on commit 2643dd4, read with the
-characteriser's own Liberty reader, and interpolated with ``Table.lookup`` where a point lies between entries.
+The Liberty figures come from the committed Liberty of commit 12f6be8, ``lib/lipipe_ff.lib``,
+``lib/lipipe_tt.lib`` and ``lib/lipipe_ss.lib``, read with the characteriser's own Liberty reader
+(``lipipe.characterise.liberty``) and interpolated with ``Table.lookup`` where a point lies between entries.
 
-Our own runs used the same extracted netlists with one ngspice thread each.
+Our own runs used the extracted netlists of commit 12f6be8 in ``build/extracted`` with one ngspice thread each.
 
-* Waveforms. ``.venv/bin/python doc/plots/doe_waveform.py`` at ``tt`` drew the plot, and the same script with
-  ``--corner ss`` and, at each corner, ``--liberty`` with that corner's Liberty view gave the comparisons with the
-  Liberty tables. It runs the NOR2 and NOR4 in one deck, each with its own supply and ``lipipe_cdly``, and fails if
-  either gate gives a wrong Y in a cycle shown.
-
+* Waveforms. ``.venv/bin/python doc/plots/doe_waveform.py --liberty lib/lipipe_tt.lib`` drew the plot, and the
+  same script with ``--corner ss`` and ``--corner ff``, each with that corner's Liberty, gave the comparisons with
+  the Liberty tables and the energies of the cycle in which Y rises. It runs the NOR2 and NOR4 in one deck, each
+  with its own supply and ``lipipe_cdly``, and fails if either gate gives a wrong Y in a cycle shown. Our script
+  read the NOD steps of `Operation`_ from the waveforms it wrote at ``tt``.
 * Timing and hand calculation. ``benches/doe_timing.sp`` with the header that ``tests/test_handcalc.py`` gives it,
-  at ``tt`` and ``ss``, and the functions of ``lipipe.characterise.handcalc`` called as
+  at ``tt``, ``ss`` and ``ff``, and the functions of ``lipipe.characterise.handcalc`` called as
   ``test_nor4_discharge_against_ngspice`` calls them, with the NOR2's schematic, cell name and extracted netlist in
   place of the NOR4's. The bench reproduced every ``doe_timing`` row of the sign-off run to the printed digits.
-* CLKD's own energy in the waveform run. Our script read the waveforms that the plot script wrote at each corner
-  and integrated each gate's supply current over the CLKD edges of cycles 3 and 5, where A is high. It used the
-  plot script's windows, with the fall window ending 50 ps before A falls.
+
+Runs of the first delay cell that were not repeated used the netlists of commit 7aaad27 and the Liberty of commit
+2643dd4.
+
+* CLKD's own energy in the waveform run. A script read the waveforms that the plot script wrote at each corner and
+  integrated each gate's supply current over the CLKD edges of cycles 3 and 5, where A is high. It used the plot
+  script's windows, with the fall window ending 50 ps before A falls.
 * Input constraints. A plain deck of the extracted NOR2 at ``tt``, with one ``lipipe_bias`` and ``lipipe_cdly``
   for each copy of the gate, 5 fF on Y and 133 ps ramps (80 ps from 20% to 80%), placed A 3 ps either side of the
   middle entry of each of the four checks. The setup against CLK was judged against a copy with A low, and for

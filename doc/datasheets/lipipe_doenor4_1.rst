@@ -78,9 +78,12 @@ footer's two fingers stand at the left of the NMOS band and the four inputs foll
 NOD and FOOT straps. The precharge pairs sit above the footer in the order MPD1, MPC1, VDD strap, MPC2, MPD2, so each
 CLK gate is one poly column through both bands. The keeper stands on the outer edge of the PMOS band above the
 inputs, and the keeper inverter, the NAND2 and the output inverter follow to the right. NOD runs on Metal1 over both
-bands of the bank and then on the low track to the NAND, and CLKD runs on the high track. The only Metal2 in the
-cell is two short columns, one joining the NMOS and PMOS halves of NOD and one those of KB. Every signal pin covers a
-vertical Metal2 track. The extracted netlist carries 7.5 fF of wiring capacitance in all.
+bands of the bank and then on the low track to the NAND, and CLKD runs on the high track. A Metal1 tab rises from
+CLKD to a second Via1 landing at y = 2.10 µm, on the Metal2 track at x = 2.88 µm. A landing on the high track stands
+on an input's Metal2 track, closer than the Metal2 space to that input's landing, and the router then found no
+access pattern in some rows (finding E1 of the design review). The only Metal2 in the cell is two short columns, one
+joining the NMOS and PMOS halves of NOD and one those of KB. Every signal pin covers a vertical Metal2 track. The
+extracted netlist of commit 12f6be8 carries 7.6 fF of wiring capacitance in all.
 
 Ports
 -----
@@ -89,7 +92,7 @@ Capacitances are charge over swing, as the Liberty views give them, and the tabl
 and fall figures. The antenna areas are those of the LEF. Each equals the summed W · L of the devices that the pin
 drives, for example 1.48 · 0.13 + 2 · 1.12 · 0.13 = 0.4836 µm² for CLK.
 
-.. list-table:: Ports (capacitance from the Liberty views of commit 2643dd4, areas from the LEF of commit 7aaad27)
+.. list-table:: Ports (capacitance from the committed Liberty of commit 12f6be8, areas from its LEF)
    :header-rows: 1
 
    * - Port
@@ -97,6 +100,7 @@ drives, for example 1.48 · 0.13 + 2 · 1.12 · 0.13 = 0.4836 µm² for CLK.
      - Use
      - Capacitance, ``tt`` (fF)
      - Capacitance, ``ss`` (fF)
+     - Capacitance, ``ff`` (fF)
      - Antenna area (µm²)
    * - A, B, C, D
      - input
@@ -104,28 +108,33 @@ drives, for example 1.48 · 0.13 + 2 · 1.12 · 0.13 = 0.4836 µm² for CLK.
        t_dis and a margin (see `Two-phase timing`_).
      - 1.11 to 1.16
      - 1.09 to 1.14
+     - 1.13 to 1.18
      - gate 0.0962 each
    * - CLK
      - input, clock
      - stage clock, on the footer and on MPC1 and MPC2
      - 4.64
      - 4.43
+     - 4.87
      - gate 0.4836
    * - CLKD
      - input, clock
      - CLK delayed by the stage's own ``lipipe_cdly``, on MPD1, MPD2 and the NAND2
-     - 6.49
-     - 6.27
+     - 6.52
+     - 6.30
+     - 6.77
      - gate 0.533
    * - Y
      - output
      - NOD · CLKD, low in precharge. The Liberty allows up to 30 fF.
      -
      -
+     -
      - diffusion 0.8835
    * - VDD
      - supply
-     - 1.2 V at ``tt``, 1.08 V at ``ss``
+     - 1.2 V at ``tt``, 1.08 V at ``ss``, 1.32 V at ``ff``
+     -
      -
      -
      -
@@ -135,11 +144,13 @@ drives, for example 1.48 · 0.13 + 2 · 1.12 · 0.13 = 0.4836 µm² for CLK.
      -
      -
      -
+     -
 
 An input's rise capacitance is the mean of a rise in precharge and a rise in evaluation, because a chain's inputs
 may rise in either phase. The two differ by about two to one. For A at ``tt`` the Liberty's range runs from 0.83 to
 1.60 fF, since in evaluation NOD falls with the input and pulls on its gate through the drain overlap. The fall
-capacitance is 1.00 to 1.04 fF at ``tt`` for all four inputs.
+capacitance is 1.00 to 1.05 fF at ``tt`` for all four inputs. CLKD has 0.03 fF more than in the Liberty of commit
+195f15e, which we put down to the tab of its second landing.
 
 Operation
 ---------
@@ -154,16 +165,18 @@ shading marks the four phases of the table above, taken from where CLK and CLKD 
 
    CLK, CLKD, A, NOD and Y of the extracted ``lipipe_doenor4_1`` at ``tt``, drawn by ``doc/plots/doe_waveform.py``
 
-In the first cycle A is already high when CLK rises, so NOD falls in the evaluation phase, well before CLKD opens
-the NAND2, and Y stays at 0. After CLK falls the footer isolates NOD, which stays low through the hold phase until
-CLKD falls and the precharge pulls it back to VDD. A falls during that precharge. In the second cycle NOD stays
+In the first cycle A is already high when CLK rises, so NOD falls in the evaluation phase, before CLKD opens the
+NAND2, and Y stays at 0. The time between the two is the margin of ΔCLK over t_dis, which the ``lipipe_cdly``
+datasheet bounds. After CLK falls the footer isolates NOD, which stays low through the hold phase until CLKD falls
+and the precharge pulls it back to VDD. A falls during that precharge. In the second cycle NOD stays
 high, so Y rises t_out after CLKD rises, holds through the hold phase and falls t_out after CLKD falls. A rises
 again in the precharge, ready for the third cycle, which repeats the first.
 
-Two details of the plot are easy to misread. When CLKD rises while NOD is high, NOD is pushed up to 1.39 V, about
-0.19 V above VDD, through the gate overlap of MPD1 and MPD2. Both precharge pairs are off by then and the keeper is
+Two details of the plot are easy to misread. When CLKD rises while NOD is high, NOD is pushed up to 1.43 V, about
+0.23 V above VDD, through the gate overlap of MPD1 and MPD2. Both precharge pairs are off by then and the keeper is
 weak, so NOD takes about a nanosecond to settle back. When CLKD falls while NOD is low, NOD is pulled to about
--0.11 V in the same way before the precharge lifts it. Y does not move in either case.
+-0.12 V in the same way before the precharge lifts it. Y does not move in either case. With the sharper CLKD edge
+of the present delay cell both steps are a little larger than with the first one, which gave 1.39 V and -0.11 V.
 
 Timing
 ------
@@ -179,38 +192,47 @@ follows.
 * t_out runs from CLKD at 50% to Y at 50%, on the rising and on the falling edge.
 * The precharge time runs from CLKD falling through 50% to NOD back at 90% of VDD.
 
-.. list-table:: Timing of the extracted gate (``signoff run`` on commit 7aaad27)
+.. list-table:: Timing of the extracted gate (``signoff run`` on commit 12f6be8)
    :header-rows: 1
 
    * - Figure
      - Spec row
      - ``tt``
      - ``ss``
+     - ``ff``
    * - t_dis (ps)
      - ``doe_nor4_tdis``
-     - 57.2
-     - 86.9
+     - 57.4
+     - 86.5
+     - 42.4
    * - t_out, CLKD rise to Y rise (ps)
      - ``doe_nor4_tout_rise``
-     - 104.4
-     - 170.6
+     - 94.2
+     - 152.4
+     - 61.9
    * - t_out, CLKD fall to Y fall (ps)
      - ``doe_nor4_tout_fall``
-     - 89.7
-     - 147.4
+     - 80.8
+     - 131.3
+     - 52.4
    * - precharge, CLKD fall to NOD at 90% of VDD (ps)
      - ``doe_nor4_precharge``
-     - 109.0
-     - 168.1
+     - 100.0
+     - 152.3
+     - 66.0
    * - keeper inverter threshold (V)
      -
      - 0.609
      - 0.553
+     - 0.668
 
 The threshold row comes from our own run of the same bench (see `Runs`_), which gave every other row of this table
-to the printed digits. On the schematic the keeper adds 3 to 5 ps to t_dis. t_out is large mainly because the
-CLKD edge of ``lipipe_cdly`` is slow. On the schematic at ``tt`` it takes about 56 ps from 20% to 80%, and it drives
-about 10 fF of gate in this cell.
+to the printed digits. On the schematic the keeper adds 3 to 5 ps to t_dis (a schematic study reported with commit
+6b954bc and not repeated). t_out is now mostly the NAND2 and the output inverter. The present ``lipipe_cdly`` gives
+CLKD an edge of 29 ps from 20% to 80% in the waveform run at ``tt``, where the first delay cell's took 55 ps, and
+t_out came down from 104.4 to 94.2 ps rising and from 89.7 to 80.8 ps falling (``signoff run`` on commit 7aaad27
+against this table). Read from the Liberty with a 10 ps CLKD edge and 11 fF, t_out would still be 86.0 ps rising
+and 70.4 ps falling at ``tt``.
 
 Liberty tables
 ~~~~~~~~~~~~~~
@@ -223,7 +245,7 @@ corners and the middle of the grid, and the characterisation stops if either is 
 more than 1% or 1 ps. The tables are 5 x 5, input transition from 10 to 500 ps by load from 0.5 to 30 fF, and
 the entries below are grid points.
 
-.. list-table:: CLKD rise to Y rise (ps), Liberty views of commit 2643dd4
+.. list-table:: CLKD rise to Y rise (ps), committed Liberty of commit 12f6be8
    :header-rows: 1
 
    * - Input transition (ps)
@@ -233,29 +255,41 @@ the entries below are grid points.
      - ``ss``, 2 fF
      - ``ss``, 5 fF
      - ``ss``, 12 fF
+     - ``ff``, 2 fF
+     - ``ff``, 5 fF
+     - ``ff``, 12 fF
    * - 30
      - 66.3
      - 76.3
-     - 97.0
-     - 101.4
-     - 117.0
-     - 149.3
+     - 96.9
+     - 101.3
+     - 116.9
+     - 149.2
+     - 47.0
+     - 53.7
+     - 67.0
    * - 80
      - 85.1
      - 95.0
      - 115.7
      - 122.1
-     - 137.6
-     - 169.9
+     - 137.5
+     - 169.8
+     - 61.7
+     - 68.5
+     - 82.1
    * - 200
      - 118.4
      - 129.0
      - 150.2
-     - 167.2
+     - 167.1
      - 182.9
      - 215.3
+     - 83.6
+     - 91.1
+     - 105.3
 
-.. list-table:: CLKD fall to Y fall (ps), Liberty views of commit 2643dd4
+.. list-table:: CLKD fall to Y fall (ps), committed Liberty of commit 12f6be8
    :header-rows: 1
 
    * - Input transition (ps)
@@ -265,6 +299,9 @@ the entries below are grid points.
      - ``ss``, 2 fF
      - ``ss``, 5 fF
      - ``ss``, 12 fF
+     - ``ff``, 2 fF
+     - ``ff``, 5 fF
+     - ``ff``, 12 fF
    * - 30
      - 56.5
      - 64.5
@@ -272,6 +309,9 @@ the entries below are grid points.
      - 83.5
      - 96.7
      - 124.0
+     - 40.0
+     - 45.4
+     - 56.5
    * - 80
      - 76.7
      - 84.8
@@ -279,6 +319,9 @@ the entries below are grid points.
      - 105.6
      - 118.6
      - 146.1
+     - 55.6
+     - 61.2
+     - 72.6
    * - 200
      - 109.7
      - 118.6
@@ -286,15 +329,19 @@ the entries below are grid points.
      - 151.5
      - 165.0
      - 192.7
+     - 76.5
+     - 82.9
+     - 94.8
 
-At 80 ps and 5 fF, Y rises in 33.8 ps and falls in 26.3 ps from 20% to 80% at ``tt``, and in 52.8 and 42.5 ps at
-``ss``.
+At 80 ps and 5 fF, Y rises in 33.8 ps and falls in 26.3 ps from 20% to 80% at ``tt``, in 52.8 and 42.5 ps at
+``ss``, and in 23.4 and 18.9 ps at ``ff``. The ``tt`` and ``ss`` tables moved by less than 0.1 ps from those of commit
+195f15e, since only CLKD's landing changed in this cell.
 
 The script that draws the plot also prints CLKD's edges and t_out for the cycle in which Y rises, and reads the
-tables at those edges and 11 fF as a timer would. The tables come within 3% of that simulation at both corners.
-They are slightly fast on both edges. The characterisation drives CLKD with a straight ramp, while in the plot's
-deck CLKD comes from ``lipipe_cdly``, so the two edges differ in shape beyond their 20% to 80% time, which we take
-to be the reason.
+tables at those edges and 11 fF as a timer would. The tables come within 3.1% of that simulation at all three
+corners. They are slightly fast on both edges, by under 1% on the rise and by about 3% on the fall. The
+characterisation drives CLKD with a straight ramp, while in the plot's deck CLKD comes from ``lipipe_cdly``, so the
+two edges differ in shape beyond their 20% to 80% time, which we take to be the reason.
 
 .. list-table:: Liberty against the waveform run, 11 fF on Y
    :header-rows: 1
@@ -302,17 +349,21 @@ to be the reason.
    * - Figure
      - ``tt``
      - ``ss``
+     - ``ff``
    * - CLKD rise and fall, 20% to 80% (ps)
-     - 54.7, 51.0
-     - 89.1, 83.3
+     - 29.3, 29.4
+     - 46.6, 46.4
+     - 20.0, 20.3
    * - t_out rise, run and Liberty (ps)
-     - 104.5, 103.3 (0.989)
-     - 170.7, 168.7 (0.988)
+     - 94.3, 93.7 (0.994)
+     - 152.5, 151.5 (0.993)
+     - 61.9, 61.6 (0.995)
    * - t_out fall, run and Liberty (ps)
-     - 89.8, 87.3 (0.972)
-     - 147.4, 143.5 (0.973)
+     - 80.9, 78.5 (0.971)
+     - 131.4, 127.3 (0.969)
+     - 52.5, 51.0 (0.972)
 
-The run's t_out at ``tt`` is that of the ``doe_timing`` rows above within 0.1 ps.
+The run's t_out is that of the ``doe_timing`` rows above within 0.12 ps at each corner.
 
 Late arcs
 ~~~~~~~~~
@@ -324,27 +375,32 @@ again. The CLK arc covers a CLKD that is still high when CLK rises again with an
 high alone, since the four inputs are equal devices. The CLKD-exists row of
 the two-phase timing excludes that in a correctly clocked block, but the arc keeps the case visible to a timer.
 
-.. list-table:: Late arcs at 80 ps and 5 fF, Liberty views of commit 2643dd4
+.. list-table:: Late arcs at 80 ps and 5 fF, committed Liberty of commit 12f6be8
    :header-rows: 1
 
    * - Arc
      - Condition
      - ``tt`` (ps)
      - ``ss`` (ps)
+     - ``ff`` (ps)
    * - A rise to Y fall
      - ``CLK&CLKD&!B&!C&!D``
      - 148.5
-     - 223.3
+     - 223.5
+     - 107.1
    * - B, C or D rise to Y fall
      - CLK, CLKD and the other inputs low
-     - 148.7 to 148.9
-     - 223.7 to 224.1
+     - 148.7 to 149.0
+     - 223.8 to 224.2
+     - 107.2 to 107.4
    * - CLK rise to Y fall
      - ``CLKD&(A|B|C|D)``
-     - 147.7
-     - 226.4
+     - 147.8
+     - 226.5
+     - 102.2
 
-Y falls in 28.9 to 29.0 ps at ``tt`` and 47.1 ps at ``ss`` on every late arc at that point.
+Y falls in 28.9 to 29.0 ps at ``tt``, 47.1 ps at ``ss`` and 19.8 to 19.9 ps at ``ff`` on every late arc at that
+point.
 
 Input constraints
 ~~~~~~~~~~~~~~~~~
@@ -387,18 +443,20 @@ with CLK high long before.
      - Y stays below 10% of VDD from the rise of CLKD
 
 The first two checks frame a falling input around the rise of CLK. Take A at ``tt`` with 80 ps edges on CLK and A.
-Its setup is -90.0 ps and its hold 134.1 ps, so A may fall as late as 90 ps after CLK rises and the gate still
+Its setup is -77.1 ps and its hold 134.1 ps, so A may fall as late as 77 ps after CLK rises and the gate still
 gives a 1 in time. For the gate to give a 0, A must stay high until 134 ps after CLK rises. A fall between those
-two times leaves Y late or short of its level. The setup is negative because the footer and a falling input only
-let NOD dip, and the keeper pulls it back up long before CLKD opens the output. With A falling at its setup time,
-NOD dipped to 0.97 V in our own run (see `Runs`_).
+two times leaves Y late or short of its level. The setup is negative because a falling input and the footer
+overlap only briefly at the start of evaluation, so NOD only dips and the keeper holds it. With the first delay
+cell the setup was -90.0 ps, and A falling at it let NOD dip to 0.97 V (our run on the netlists of commit 7aaad27,
+not repeated with the present cell). We read the move to -77.1 ps as the shorter ΔCLK, which opens the output
+sooner, so that NOD must be back up sooner.
 
-The other two checks bound a rising input. One for the next cycle may rise up to 83.6 ps before CLK falls without
-pulling Y down. An input that rises while CLK is high must rise by 1.5 ps after CLKD rises, or Y starts to rise
-before NOD has fallen. An input that rises later still is a late input, and the late arcs above time its pulse
-on Y.
+The other two checks bound a rising input. One for the next cycle may rise up to 90.9 ps before CLK falls without
+pulling Y down. An input that rises while CLK is high must rise by 1.5 ps after CLKD rises at ``tt``, or Y starts
+to rise before NOD has fallen. At ``ff`` it must rise 3.5 ps before CLKD does. An input that rises later still is a
+late input, and the late arcs above time its pulse on Y.
 
-.. list-table:: Middle entries, 80 ps on the clock and on the input (ps), Liberty views of commit 2643dd4
+.. list-table:: Middle entries, 80 ps on the clock and on the input (ps), committed Liberty of commit 12f6be8
    :header-rows: 1
 
    * - Check
@@ -406,32 +464,43 @@ on Y.
      - B, C, D, ``tt``
      - A, ``ss``
      - B, C, D, ``ss``
+     - A, ``ff``
+     - B, C, D, ``ff``
    * - setup against CLK
-     - -90.0
-     - -90.0
-     - -117.0
-     - -117.7 to -116.6
+     - -77.1
+     - -76.8 to -75.7
+     - -98.2
+     - -98.9 to -97.8
+     - -57.5
+     - -57.9
    * - hold against CLK
      - 134.1
-     - 133.2
-     - 178.8
-     - 178.6
+     - 133.2 to 134.3
+     - 182.0
+     - 179.7 to 180.8
+     - 104.5
+     - 104.4
    * - hold against the fall of CLK
-     - -83.6
-     - -84.5
-     - -112.0
-     - -112.2
+     - -90.9
+     - -91.1
+     - -122.7
+     - -123.2
+     - -67.2
+     - -66.8
    * - setup against CLKD
      - -1.5
      - -1.5
-     - -9.4
-     - -9.0 to -7.5
+     - -8.3
+     - -7.5
+     - 3.5
+     - 4.5
 
 A is run over the whole grid of 10, 80 and 500 ps on the clock by the same three on the input, with a bisection
 that stops at 2 ps. B, C and D run the middle point only and take A's table moved by their difference there, which
-the characteriser refuses beyond 20 ps. The differences are 1.9 ps at most, within the search's resolution.
+the characteriser refuses beyond 20 ps. The differences are 2.3 ps at most (the hold of D against CLK at ``ss``),
+about the search's resolution.
 
-.. list-table:: Setup of a falling A against the rise of CLK at ``tt`` (ps), Liberty views of commit 2643dd4
+.. list-table:: Setup of a falling A against the rise of CLK at ``tt`` (ps), committed Liberty of commit 12f6be8
    :header-rows: 1
 
    * - CLK transition (ps)
@@ -439,17 +508,17 @@ the characteriser refuses beyond 20 ps. The differences are 1.9 ps at most, with
      - A transition 80 ps
      - A transition 500 ps
    * - 10
-     - -37.5
-     - -65.6
-     - -121.9
+     - -28.4
+     - -52.8
+     - -99.6
    * - 80
-     - -61.9
-     - -90.0
-     - -142.5
+     - -52.8
+     - -77.1
+     - -120.3
    * - 500
-     - -125.8
-     - -148.3
-     - -202.7
+     - -109.0
+     - -131.5
+     - -176.5
 
 A hold against the fall of CLKD was asked for at first. We relate the rising input's hold to the fall of CLK
 instead, because the footer isolates NOD in the hold phase. An input that rises after CLK has fallen only shares
@@ -458,7 +527,7 @@ shows this on the extracted NOR4 with its own ``lipipe_cdly`` and ``lipipe_bias`
 of the table's middle entry and once 100 ps later, samples Y 250 ps after CLKD rises, and in two more runs raises A
 just after CLK falls and just before CLKD falls.
 
-.. list-table:: The ``doe_setup`` bench (``signoff run`` on the tree of commit d799578)
+.. list-table:: The ``doe_setup`` bench (``signoff run`` on commit 12f6be8)
    :header-rows: 1
 
    * - Row
@@ -466,49 +535,59 @@ just after CLK falls and just before CLKD falls.
      - Limit
      - ``tt``
      - ``ss``
+     - ``ff``
    * - ``doe_input_setup``
      - setup of A read from the Liberty view (ps)
      -
-     - -90.0
-     - -117.0
-   * - ``doe_input_setup_y_tt``, ``doe_input_setup_y_ss``
+     - -77.1
+     - -98.2
+     - -57.5
+   * - ``doe_input_setup_y_tt``, ``_ss``, ``_ff``
      - Y with A falling at the setup time (V)
      - at least 90% of VDD
      - 1.2
-     - 1.069
+     - 1.076
+     - 1.32
    * - ``doe_input_late_y``
      - Y with A falling 100 ps later (V)
      - -0.05 to 0.12
-     - 1.1e-08
-     - -1.3e-05
-   * - ``doe_hold_phase_after_clk_y_tt``, ``doe_hold_phase_after_clk_y_ss``
+     - 4.2e-08
+     - -8.5e-05
+     - 6.6e-08
+   * - ``doe_hold_phase_after_clk_y_tt``, ``_ss``, ``_ff``
      - lowest Y while CLKD is high, A rising just after CLK falls (V)
      - at least 90% of VDD
-     - 1.199
-     - 1.079
-   * - ``doe_hold_phase_before_clkd_y_tt``, ``doe_hold_phase_before_clkd_y_ss``
+     - 1.197
+     - 1.077
+     - 1.317
+   * - ``doe_hold_phase_before_clkd_y_tt``, ``_ss``, ``_ff``
      - the same, A rising just before CLKD falls (V)
      - at least 90% of VDD
-     - 1.199
-     - 1.079
+     - 1.197
+     - 1.078
+     - 1.317
    * - ``doe_hold_phase_after_clk_nod``
      - lowest NOD, A rising just after CLK falls (V)
      -
-     - 0.9366
-     - 0.8597
+     - 1.123
+     - 0.9646
+     - 1.233
    * - ``doe_hold_phase_before_clkd_nod``
      - lowest NOD, A rising just before CLKD falls (V)
      -
-     - 0.9325
-     - 0.8356
+     - 0.9129
+     - 0.8267
+     - 0.9545
 
-Both hold-phase runs leave Y within 1 mV of VDD at both corners, while NOD loses at most 0.27 V to FOOT. A hold
-against CLKD would therefore be met by any input that rises after CLK falls, and it would say nothing about the
-edge that matters.
+Both hold-phase runs leave Y within 3 mV of VDD at all three corners, while NOD loses at most 0.37 V to FOOT, at
+``ff``. A hold against CLKD would therefore be met by any input that rises after CLK falls, and it would say nothing
+about the edge that matters.
 
-``tests/test_constraints.py`` checks the setup against CLK with plain runs 3 ps either side of the NOR4's middle
-entry at ``tt``. We ran all four checks of A at that point in the same way (see `Runs`_). In each, A 3 ps on the
-safe side of the entry passed and 3 ps on the other side failed, by the criteria of the table above.
+``tests/test_constraints.py`` runs all four checks of A at ``tt`` in plain decks, 3 ps either side of the value that
+the characteriser finds at the middle point, on the extracted NOR4 with its own ``lipipe_bias`` and
+``lipipe_cdly`` (the check against CLKD drives CLKD from a source). In each, A 3 ps on the safe side passed and
+3 ps on the other side failed, by the criteria of the table above. The four tests passed on the netlists of commit
+12f6be8 (see `Runs`_).
 
 Energy
 ------
@@ -520,74 +599,91 @@ On the rise of CLKD the C · V² of Y's load is subtracted as well, since a time
 that the driver of a pin spends on the pin itself is not included, because a timer counts it from the pin's
 capacitance.
 
-.. list-table:: Energy at 80 ps input transition and, for CLKD, 5 fF on Y (Liberty views of commit 2643dd4)
+.. list-table:: Energy at 80 ps input transition and, for CLKD, 5 fF on Y (committed Liberty of commit 12f6be8)
    :header-rows: 1
 
    * - Edge
      - Deck
      - ``tt`` (fJ)
      - ``ss`` (fJ)
+     - ``ff`` (fJ)
    * - CLKD rise, Y rises
      - evaluation, inputs low
-     - 1.86
-     - 1.76
+     - 1.83
+     - 1.74
+     - 1.94
    * - CLKD fall, Y falls
      - hold phase, inputs low
-     - 12.12
-     - 9.74
+     - 12.15
+     - 9.76
+     - 15.19
    * - CLKD rise, Y stays low
      - evaluation, A high, CLKD's own energy
-     - -2.81
-     - -2.23
+     - -2.83
+     - -2.25
+     - -3.51
    * - CLKD fall, Y stays low
      - precharge of NOD from 0, CLKD's own energy
-     - 24.17
-     - 19.25
+     - 24.22
+     - 19.29
+     - 30.09
    * - CLK rise
      - evaluation starts, inputs low
      - -3.08
      - -2.30
+     - -3.98
    * - CLK fall
      - hold phase starts, inputs low
      - 2.72
      - 2.04
+     - 3.57
    * - A rise
      - precharge
      - 2.32
      - 1.81
+     - 3.00
    * - A fall
      - precharge
      - 0.54
      - 0.43
+     - 0.66
 
-Over the whole grid the energy of Y's arcs runs from 1.62 to 2.49 fJ rising and from 11.91 to 13.28 fJ falling at
-``tt``, and from 1.45 to 2.16 fJ and 9.50 to 10.19 fJ at ``ss``. The inputs B, C and D are within 0.13 fJ of A. CLK's rising
-energy is negative. As CLK rises, MPC1 and MPC2 turn off, and we read the figure as the charge that CLK pushes
-through their gates flowing back into VDD. Over a cycle the two CLK edges nearly cancel, at -0.36 fJ at ``tt``.
+Over the whole grid the energy of Y's arcs runs from 1.59 to 2.46 fJ rising and from 11.94 to 13.31 fJ falling at
+``tt``, from 1.43 to 2.14 fJ and 9.52 to 10.21 fJ at ``ss``, and from 1.79 to 5.25 fJ and 14.89 to 19.53 fJ at
+``ff``. At ``ff`` the highest figures all lie in the row of 500 ps CLKD edges, about 3 fJ above the row of 200 ps.
+The inputs B, C and D are within 0.16 fJ of A. CLK's rising energy is negative. As CLK rises, MPC1 and MPC2 turn
+off, and we read the figure as the charge that CLK pushes through their gates flowing back into VDD. Over a cycle the
+two CLK edges nearly cancel, at -0.36 fJ at ``tt``.
 
 CLKD's own energy covers the cycle that evaluates 0, where Y does not move and no arc of Y can hold it. Its deck
 keeps A high through evaluation, so NOD is at 0 when CLKD falls, and the precharge then draws NOD's whole charge
 from the supply. This is the largest energy of a DOE cycle. As a hand check, the ``doe_timing`` bench measures
-16.2 fF of charge over NOD's swing at ``tt`` (row ``doe_nor4_nod_capacitance`` of ``signoff run`` on commit
-7aaad27), and 16.2 fF · (1.2 V)² is 23.3 fJ against the table's 24.17 fJ. At ``ss`` the bench's 15.7 fF give
-18.3 fJ against 19.25 fJ. The tables are 4 to 5% higher, which we take to be the keeper inverter and the NAND2
-switching as NOD rises. The rise of CLKD in that cycle returns charge to VDD, as the rise of CLK does. This energy
-answers the gap of earlier versions of these views, which held no energy for a cycle in which NOD discharges.
+14.4 fF of charge over NOD's swing at ``tt`` (row ``doe_nor4_nod_capacitance`` of ``signoff run`` on commit
+12f6be8), and 14.4 fF · (1.2 V)² is 20.8 fJ against the table's 24.22 fJ. At ``ss`` the bench's 14.1 fF give
+16.4 fJ against 19.29 fJ. The tables are 16 to 17% higher. We take part of that to be the keeper inverter and the
+NAND2 switching as NOD rises, and part to be the bench's window, which since commit 12f6be8 opens only when CLKD
+crosses half the supply and so leaves out what the precharge draws earlier in CLKD's edge. We have not separated
+the two. With the first delay cell the bench gave 16.2 fF and the tables were 4 to 5% higher (``signoff run`` on
+commit 7aaad27). The rise of CLKD in that cycle returns charge to VDD, as the rise of CLK does.
 
 CLKD's own energy holds only while an input is high (``when`` on any input), which is when NOD has fallen, so a
 power tool does not add it to the energy of Y's arcs on an edge that moves Y. The condition is read at the edge,
 so an input that rises in the hold phase of a cycle that evaluated 1 still makes a tool count about 24 fJ at
-``tt`` for that cycle's CLKD fall, where NOD is in fact high. The condition came in the commit after 2643dd4,
-and no energy changed with it.
-*DOE NOR4 against sg13g2_nor4_1* gives the supply energy of whole cycles from a simulation of its own.
+``tt`` for that cycle's CLKD fall, where NOD is in fact high. *DOE NOR4 against sg13g2_nor4_1* gives the supply
+energy of whole cycles, with the gate's drivers and its own ``lipipe_cdly``, from a simulation of its own at ``tt``
+and ``ss`` (``make compare`` on commit 12f6be8).
 
-The waveform run checks the CLKD energies at one point. There the gate's supply gave 1.69 fJ over the rise of
-CLKD, after the 15.8 fJ of the load's C · V², and 12.26 fJ over its fall at ``tt``, in the cycle in which Y rises.
-The tables give 2.10 and 12.34 fJ at the same edges and 11 fF. At ``ss`` the run gave 1.74 and 9.48 fJ and the
-tables 1.85 and 9.82 fJ. In the cycles that evaluate 0 the fall of CLKD drew 24.05 fJ at ``tt``, against 24.28 fJ
-from CLKD's own table at the run's 49 ps edge, and its rise gave -1.93 fJ against -2.82 fJ. We have no explanation
-for the 0.9 fJ of the rise. At ``ss`` the run's window closes before NOD has finished its precharge, so we took no
-such figure there.
+The waveform run checks the CLKD energies of the cycle in which Y rises. The plot script integrates the gate's
+supply current from 150 ps before each CLKD edge, and with the present ΔCLK that window takes in the CLK edge as
+well, so we set the run beside the sum of the CLK and CLKD tables at the run's edges and 11 fF. At ``tt`` the
+supply gave -0.80 fJ over the rise, after the 15.8 fJ of the load's C · V², and 15.15 fJ over the fall, where the
+tables give -3.06 + 2.19 = -0.87 fJ and 2.72 + 12.45 = 15.17 fJ. At ``ff`` the run gave -1.46 and 18.95 fJ, and the
+tables -1.55 and 18.98 fJ. At ``ss`` the windows open only 14 to 17 ps before CLK's 50% point and hold part of
+its edge, so the run's 0.06 and 11.55 fJ lie about 0.4 fJ from the sums of -0.36 and 11.99 fJ. The cycles that
+evaluate 0 have no such check now, since no table holds the CLK edges with an input high. With the first delay
+cell, whose windows held no CLK edge, the fall of CLKD in those cycles drew 24.05 fJ at ``tt`` against 24.28 fJ
+from CLKD's own table, and its rise gave -1.93 fJ against -2.82 fJ (our run on the netlists of commit 7aaad27 and
+the Liberty of commit 2643dd4).
 
 Leakage
 -------
@@ -596,78 +692,101 @@ The Liberty gives the leakage of seven states, each from an operating point with
 open. The clock and input drivers are counted, because they feed the gates' tunnel current. The cell's leakage is
 the mean of the states.
 
-.. list-table:: Leakage (pW), Liberty views of commit 2643dd4
+.. list-table:: Leakage (pW), committed Liberty of commit 12f6be8
    :header-rows: 1
 
    * - State
      - ``tt``
      - ``ss``
+     - ``ff``
    * - precharge, inputs low
      - 258.1
      - 900.4
+     - 576.0
    * - precharge, inputs high
      - 281.1
      - 1060.2
+     - 577.0
    * - evaluation, inputs low
      - 334.3
      - 1330.5
+     - 716.1
    * - evaluation, A high (NOD low)
      - 290.4
      - 1859.4
+     - 688.3
    * - output open, inputs low
      - 359.8
      - 1673.4
+     - 715.6
    * - output open, A high (NOD low)
      - 244.2
      - 1160.7
+     - 720.2
    * - hold, inputs low
      - 283.6
      - 1243.1
+     - 575.5
    * - cell, mean of the states
      - 293.1
      - 1318.2
+     - 652.7
 
-The two states with NOD low leak exactly as much as in ``lipipe_doenor2_1``. With NOD and FOOT both at ground the
-inputs that stay low see no drain voltage, and the rest of the gate is the same in both cells.
+The ``ff`` column lies below the ``ss`` column because the fast corner runs at -40 C and the slow one at 125 C. The
+two states with NOD low leak exactly as much as in ``lipipe_doenor2_1`` at every corner. With NOD and FOOT both at
+ground the inputs that stay low see no drain voltage, and the rest of the gate is the same in both cells.
 
 Precharge pulse
 ---------------
 
 With a single precharge device on CLK, NOD would start to rise when CLK falls while CLKD is still high, so a gate
 that evaluated to 0 would send a pulse on Y into the next stage, which is evaluating at that moment. The series
-pairs are there to prevent that pulse, and two benches measure it in both forms. The ``pulse`` bench drives the NOR4 from a ``lipipe_bias`` and a
-``lipipe_cdly`` at 400 MHz and 50% DTC with A held high, so that Y evaluates to 0 in every cycle, and loads Y with
-11 fF. y_peak_v is the highest Y between the fall of CLK and the next rise of CLKD, and y_peak_cycle_v the highest
-Y over whole cycles, both taken over cycles 2 to 5. The ``pulse_single`` bench is the same with a schematic NOR4
-whose two pairs are replaced by one 2.24 µm PMOS on CLK. Its bias and delay cell are extracted as in ``pulse``.
+pairs are there to prevent that pulse, and two benches measure it in both forms. The ``pulse`` bench drives the
+NOR4 from a ``lipipe_bias`` and a ``lipipe_cdly`` at 400 MHz and 50% DTC with A held high, so that Y evaluates to 0
+in every cycle, and loads Y with 11 fF. y_peak_v is the highest Y between the fall of CLK and the next rise of
+CLKD, and y_peak_cycle_v the highest Y over whole cycles, both taken over cycles 2 to 5. The ``pulse_single`` bench
+is the same with a schematic NOR4 whose two pairs are replaced by one 2.24 µm PMOS on CLK. Its bias and delay cell
+are extracted as in ``pulse``.
 
-.. list-table:: Highest Y after evaluating 0 (``signoff run`` on commit 7aaad27)
+.. list-table:: Highest Y after evaluating 0 (``signoff run`` on commit 12f6be8)
    :header-rows: 1
 
    * - Precharge
      - Netlist of the gate
      - y_peak_v, ``tt``
      - y_peak_v, ``ss``
+     - y_peak_v, ``ff``
      - y_peak_cycle_v, ``tt``
      - y_peak_cycle_v, ``ss``
+     - y_peak_cycle_v, ``ff``
    * - two series pairs on CLK and CLKD
      - extracted
-     - 0.65 mV
-     - 0.49 mV
-     - 0.65 mV
-     - 0.49 mV
+     - 1.16 mV
+     - 0.91 mV
+     - 1.42 mV
+     - 1.16 mV
+     - 0.91 mV
+     - 1.42 mV
    * - one 2.24 µm PMOS on CLK
      - schematic variant
-     - 1.246 V
-     - 1.121 V
-     - 1.246 V
-     - 1.121 V
+     - 0.0965 V
+     - 0.0841 V
+     - 0.0910 V
+     - 0.0965 V
+     - 0.0841 V
+     - 0.0910 V
 
 The locked row ``doe_precharge_pulse`` bounds y_peak_v between -0.1 and 0.12 V. The series pairs meet it with Y
-below 1 mV at both corners, and the single device would miss it by a full-swing pulse. In our own run of both decks
-(see `Runs`_) the single device kept Y above half the supply for 235 ps of the 279 ps from the fall of CLK to the
-fall of CLKD at ``tt``, and for 412 ps of 473 ps at ``ss``, so the pulse lasts nearly ΔCLK as expected. With the
-series pairs Y never reached half the supply.
+near 1 mV at all three corners. With the present delay cell the single device would meet it too. Its pulse can
+only last from the fall of CLK to the fall of CLKD, and with ΔCLK near t_dis that is 60 to 136 ps, so the pulse is
+short and small and stays under 0.1 V at every corner. The first delay cell, with ΔCLK near 300 ps, let the same
+variant send a full-swing pulse, 1.246 V at ``tt`` and 1.121 V at ``ss`` (``signoff run`` on commit 7aaad27), and
+in our run of both decks on those netlists Y stayed above half the supply for 235 ps of the 279 ps from the fall of
+CLK to the fall of CLKD at ``tt`` and for 412 ps of 473 ps at ``ss``.
+
+So the series pairs no longer decide whether the gate meets the row. They keep the pulse near 1 mV instead of
+near 0.1 V, and they give the gate the hold phase on which the statetable of the Liberty, the Verilog model and the
+input checks above rest. We keep them for those reasons.
 
 Keeper
 ------
@@ -678,7 +797,7 @@ four inputs in parallel, at the minimum length (nanopipeline thesis, section 2.2
 it from the CDL. The ``doe_hold`` bench precharges the gate, raises CLK and, 0.5 ns later, CLKD, holds both high for
 1 µs with 10 fF on Y, and prints how far NOD and Y fall below VDD. The rows allow 0.12 V.
 
-.. list-table:: Keeper strength and droop after 1 µs (``signoff run`` on commit 7aaad27)
+.. list-table:: Keeper strength and droop after 1 µs (``signoff run`` on commit 12f6be8)
    :header-rows: 1
 
    * - Figure
@@ -686,7 +805,11 @@ it from the CDL. The ``doe_hold`` bench precharges the gate, raises CLK and, 0.5
      - ``tt`` 125 C
      - ``ss`` 25 C
      - ``ss`` 125 C
+     - ``ff`` 25 C
+     - ``ff`` 125 C
    * - KPDN (``doe_kpdn_nor4``)
+     - 0.0395
+     - 0.0395
      - 0.0395
      - 0.0395
      - 0.0395
@@ -694,24 +817,28 @@ it from the CDL. The ``doe_hold`` bench precharges the gate, raises CLK and, 0.5
    * - NOD droop, mV (``doe_keeper_hold_nod``)
      - 0.63
      - 14.4
-     - 0.053
+     - 0.052
      - 2.6
+     - 3.3
+     - 50.6
    * - Y droop, mV (``doe_keeper_hold_y``)
-     - 0.025
+     - 0.026
      - 0.015
      - 0.29
      - 0.20
+     - 0.038
+     - 0.050
 
-The fast corner was not simulated in sign-off. The configured corners are ``tt`` and ``ss`` (finding R8), while
-finding D6 places the keeper's worst case at ``ff`` with 125 C, where the pull-down network leaks most. The hold rows
-at ``ff`` wait for the fast corner to join the corners, and a pending row keeps them open until then. We ran the
-hold deck outside the sign-off at ``ff`` 1.32 V 125 C (see `Runs`_). NOD fell by 50.7 mV on the schematic and by 50.6 mV on the
-extracted netlist, and Y by less than 0.1 mV. That is about 3.5 times the droop at ``tt`` 125 C, and it stays
-within the 0.12 V of the rows.
+The hold rows run at ``ff`` as well, since the fast corner joined the configuration (findings R8 and D6). Finding
+D6 places the keeper's worst case at ``ff`` with 125 C, where the pull-down network leaks most, and there NOD fell
+by 50.6 mV, about 3.5 times the droop at ``tt`` 125 C and well within the 0.12 V of the rows. Y fell by 0.05 mV.
+Before the fast corner joined, a hand run of the same deck at ``ff`` 1.32 V 125 C had given 50.6 mV on the extracted
+netlist and 50.7 mV on the schematic (our run on the netlists of commit 7aaad27).
 
-The bench has a weakness at ``ss`` 25 C. In a schematic study with the keeper removed, NOD collapsed within 1 µs at
-``tt`` 25 C, ``tt`` 125 C and ``ss`` 125 C, but not at ``ss`` 25 C. The slow models leak so little there that the
-bench cannot tell a keeper from none, so the ``ss`` 25 C column shows only that nothing else pulls NOD down.
+The bench has a weakness at ``ss`` 25 C. In a schematic study with the keeper removed (reported with commit
+6b954bc), NOD collapsed within 1 µs at ``tt`` 25 C, ``tt`` 125 C and ``ss`` 125 C, but not at ``ss`` 25 C. The slow
+models leak so little there that the bench cannot tell a keeper from none, so the ``ss`` 25 C column shows only
+that nothing else pulls NOD down.
 
 Hand calculation
 ----------------
@@ -734,34 +861,45 @@ edge, and a current that rises linearly from CLK's 50% point costs a quarter of 
    * - Term
      - ``tt``
      - ``ss``
+     - ``ff``
    * - NOD, gates of MPI, MNI, MPN2, MNN2 (fF)
      - 4.77
      - 4.58
+     - 4.96
    * - NOD, overlaps (fF)
      - 3.30
      - 3.17
+     - 3.44
    * - NOD, drain junctions at zero bias (fF)
      - 2.18
      - 2.35
+     - 2.00
    * - NOD, wiring (fF)
-     - 2.63
-     - 2.63
+     - 2.64
+     - 2.64
+     - 2.64
    * - NOD, total (fF)
-     - 12.87
-     - 12.74
+     - 12.88
+     - 12.75
+     - 13.05
    * - FOOT, total of overlaps, junctions and wiring (fF)
      - 4.73
      - 4.80
+     - 4.66
    * - keeper inverter threshold (V)
      - 0.609
      - 0.553
+     - 0.668
    * - stack current, MNA over MNF (µA)
      - 206
      - 112
+     - 334
    * - FOOT after the precharge, and while the stack conducts (V)
      - 0.715, 0.114
      - 0.613, 0.096
+     - 0.839, 0.143
    * - CLK edge in the bench (ps)
+     - 50
      - 50
      - 50
 
@@ -771,76 +909,93 @@ edge, and a current that rises linearly from CLK's 50% point costs a quarter of 
    * - Part
      - ``tt`` (ps)
      - ``ss`` (ps)
+     - ``ff`` (ps)
    * - C · ΔV / I for NOD
-     - 36.9
-     - 60.2
+     - 37.0
+     - 60.3
+     - 25.4
    * - FOOT's charge over I
      - 13.8
      - 22.3
+     - 9.7
    * - quarter of the CLK edge
      - 12.5
      - 12.5
+     - 12.5
    * - estimate
-     - 63.2
-     - 95.0
+     - 63.3
+     - 95.1
+     - 47.7
    * - simulated t_dis
-     - 57.2
-     - 86.9
+     - 57.4
+     - 86.5
+     - 42.4
    * - C · ΔV / I over simulated
-     - 0.65
-     - 0.69
+     - 0.64
+     - 0.70
+     - 0.60
    * - estimate over simulated
      - 1.10
-     - 1.09
+     - 1.10
+     - 1.12
 
-The bench also prints the charge that the precharge draws over NOD's swing, 16.2 fF at ``tt`` and 15.7 fF at ``ss``
-(row ``doe_nor4_nod_capacitance``). The same model puts it at 15.7 and 15.5 fF, NOD's load plus FOOT's share, which
-is 0.97 and 0.99 of the bench's figure. ``tests/test_handcalc.py::test_nor4_discharge_against_ngspice`` runs the
-bench at ``tt`` on the extracted netlists and passes when both ratios lie between 0.6 and 1.6. The ``ss`` column
-comes from one evaluation of the same functions and is not tested.
+The bench also prints the charge that the precharge draws over NOD's swing, 14.4 fF at ``tt``, 14.1 fF at ``ss``
+and 14.9 fF at ``ff`` (row ``doe_nor4_nod_capacitance``). Since commit 12f6be8 it integrates the gate's supply
+current only while the gate's CLKD is low, so that the series nodes, which CLK recharges first, stay out of the
+charge whatever ΔCLK is. The first window opened 150 ps after CLK fell, which with ΔCLK near 90 ps would be after
+NOD had started to rise. With the first delay cell it gave 16.2 fF at ``tt``. The same model puts the charge at
+15.70, 15.47 and 16.01 fF, NOD's load plus FOOT's share, which is 1.09, 1.10 and 1.07 times the bench's figure.
+``tests/test_handcalc.py::test_nor4_discharge_against_ngspice`` runs the bench at ``tt`` on the extracted netlists
+and passes when both ratios lie between 0.6 and 1.6. The ``ss`` and ``ff`` columns come from one evaluation of the
+same functions and are not tested.
 
 Two-phase timing
 ----------------
 
 The two-phase timing of the architecture takes the figures above together with ΔCLK. With the present
-``lipipe_cdly``, ΔCLK is 301.0 ps rising and 294.5 ps falling at ``tt``, and 523.5 ps and 499.2 ps at ``ss``
-(rows ``dclk_rise_tt``, ``dclk_fall_tt``, ``dclk_rise_ss`` and ``dclk_fall_ss`` of the same run). That is five to
-six times t_dis. The gate alone would allow ΔCLK near t_dis plus a margin, and the rest of ΔCLK is time that every
-half period pays. This is finding D1. The lower bounds of the ΔCLK rows, which the ``lipipe_cdly`` datasheet
-describes, still rest on a schematic estimate made before the gate was drawn, and they are set again with ΔCLK
-tracking.
+``lipipe_cdly``, ΔCLK is 84.2 ps rising and 88.6 ps falling at ``tt``, 134.2 and 136.0 ps at ``ss``, and 58.0 and
+60.2 ps at ``ff`` (rows ``dclk_rise_tt``, ``dclk_rise_points`` at each corner's own point and ``dclk_fall`` of the
+same run). That is 1.4 to 1.6 times t_dis. The first delay cell gave 301.0 and 294.5 ps at ``tt``, five to six
+times t_dis, and the time beyond t_dis and a margin was paid in every half period (finding D1). ΔCLK now follows
+t_dis from corner to corner, and the ``lipipe_cdly`` datasheet, section Margin, bounds its margin over the NOR4's
+t_dis in the same run at every corner, supply and temperature.
 
 As a worked example, take the thesis experiment at 400 MHz, 50% DTC and no skew, so T/2 is 1250 ps. The next stage
 sees this stage's Y until CLKD falls, so the capture row takes the falling ΔCLK. Y rises a rising ΔCLK and t_out
 after CLK, so the output-ready row takes the rising one. We add the precharge window, which the architecture pairs
 with output ready.
 
-.. list-table:: Conditions at 400 MHz, 50% DTC, no skew (``signoff run`` on commit 7aaad27)
+.. list-table:: Conditions at 400 MHz, 50% DTC, no skew (``signoff run`` on commit 12f6be8)
    :header-rows: 1
 
    * - Condition
      - Expression with s = 0
      - ``tt`` (ps)
      - ``ss`` (ps)
+     - ``ff`` (ps)
    * - capture
      - t_dis + margin < ΔCLK fall
-     - 57.2 < 294.5, leaving 237 for the margin
-     - 86.9 < 499.2, leaving 412 for the margin
+     - 57.4 < 88.6, leaving 31.2 for the margin
+     - 86.5 < 136.0, leaving 49.4 for the margin
+     - 42.4 < 60.2, leaving 17.8 for the margin
    * - output ready
      - ΔCLK rise + t_out rise < T/2
-     - 301.0 + 104.4 = 405.4 < 1250
-     - 523.5 + 170.6 = 694.1 < 1250
+     - 84.2 + 94.2 = 178.4 < 1250
+     - 134.2 + 152.4 = 286.6 < 1250
+     - 58.0 + 61.9 = 119.9 < 1250
    * - precharge
      - ΔCLK fall + precharge < (1 - DTC) · T
-     - 294.5 + 109.0 = 403.5 < 1250
-     - 499.2 + 168.1 = 667.3 < 1250
+     - 88.6 + 100.0 = 188.6 < 1250
+     - 136.0 + 152.3 = 288.3 < 1250
+     - 60.2 + 66.0 = 126.2 < 1250
 
-Every row holds with hundreds of picoseconds to spare. Counting the t_out fall that extends the input, as the
-architecture does, the capture margin grows to 327 ps at ``tt`` and 560 ps at ``ss``. Solved for the period, output
-ready and precharge ask for T/2 of at least 405 ps at ``tt`` and 694 ps at ``ss``, about 1.23 GHz and 0.72 GHz.
-With ΔCLK cut to t_dis and no margin yet, the same two rows would ask for 166 ps and 258 ps, about 3.0 GHz and
-1.9 GHz, and each picosecond of margin added to ΔCLK adds two to the period. These are bounds from two rows and not
-a simulated chain. The rate sweep, which is not written yet, will measure the chain's highest rate.
+Every row holds at 400 MHz. Counting the t_out fall that extends the input, as the architecture does, the capture
+margin grows to 112.0 ps at ``tt``, 180.7 ps at ``ss`` and 70.2 ps at ``ff``. Output ready and precharge now take
+less than a sixth of the half period at ``tt``. The precharge row is the longer of the two at ``tt`` and ``ff``, and
+at ``ss`` the two lie within 2 ps of each other. The ``lipipe_cdly`` datasheet, section Speed, solves the same two
+conditions for the clock rate with the figures of one bench and sets the result against a static pipeline of kit
+flip-flops (rows ``doe_rate_tt``, ``doe_rate_ss`` and ``doe_rate_ff``). These are bounds from two rows and not a
+simulated chain. The rate sweep, which is not written yet, will measure the chain's highest rate.
 
 Views
 -----
@@ -853,84 +1008,88 @@ Views
      - State
    * - layout
      - ``build/gds``, written by ``python -m lipipe gds``
-     - passed the DRC, abutment, LVS and pex checks of ``signoff run`` on commit 7aaad27. GDS is built and never
+     - passed the DRC, abutment, LVS and pex checks of ``signoff run`` on commit 12f6be8. GDS is built and never
        committed.
    * - schematic
      - ``cells/lipipe_doenor4_1.cdl``
      - reference for LVS, KPDN and the hand calculation
    * - LEF
      - ``lef/lipipe_doenor4_1.lef``
-     - pins on Metal1 over Metal2 tracks, with the antenna gate areas of the inputs and clocks and the diffusion
-       area of Y. Passed the LEF check.
+     - pins on Metal1 over Metal2 tracks, with CLKD's second landing, the antenna gate areas of the inputs and
+       clocks and the diffusion area of Y. Passed the LEF check of ``signoff run`` on commit 12f6be8.
    * - Verilog behaviour
      - ``verilog/lipipe_doenor4_1.v``
      - a primitive for NOD that keeps the hold phase, then the NAND2 and the inverter. Passed the logic check of
-       ``signoff run`` on the tree of commit d799578, whose vectors step CLK and CLKD through evaluation, hold and
-       precharge (finding R7). In the same run the logic check caught the planted fault that keeps Y through
-       precharge in the NOR2's model.
+       ``signoff run`` on commit 12f6be8, whose vectors step CLK and CLKD through evaluation, hold and precharge
+       (finding R7). The fault check of the same run passed, so the logic check catches the planted fault that
+       keeps Y through precharge in the NOR2's model.
    * - Liberty
-     - ``lib/lipipe_tt.lib``, ``lib/lipipe_ss.lib``, written by ``make lib``
+     - ``lib/lipipe_ff.lib``, ``lib/lipipe_tt.lib``, ``lib/lipipe_ss.lib``, written by ``make lib``
      - edge arcs from CLKD, late arcs, pin capacitances, energies, leakage of seven states, the statetable of
-       NOD and four checks on each input. The views of commit d799578, which lacked only CLKD's own energy,
-       passed the Liberty check of that run.
+       NOD and four checks on each input. Passed the Liberty check of ``signoff run`` on commit 12f6be8. Its arcs
+       check failed only on the delay cell's leakage, a tool limit listed in ``signoff/pending``, and did not
+       simulate the late arcs, the energy of A or the input checks of the DOE gates.
    * - Verilog timing
      - ``specify`` block of ``verilog/lipipe_doenor4_1.v``
      - ``(CLKD => Y)``, the late arcs, and for each input ``$setuphold`` against the rise of CLK, ``$hold``
        against its fall and ``$setup`` against the rise of CLKD. The values are the middle entries of the tables,
-       with ``tt`` as min and typ and ``ss`` as max. Negative limits in ``$hold`` and ``$setup`` are outside the
-       Verilog standard, and Icarus Verilog ignores timing checks, so a simulation there flags no violation.
+       written as ``ff:tt:ss``. Negative limits in ``$hold`` and ``$setup`` are outside the Verilog standard, and
+       Icarus Verilog ignores timing checks, so a simulation there flags no violation.
    * - comparison with ``sg13g2_nor4_1``
      - *DOE NOR4 against sg13g2_nor4_1*
-     - generated from a reference run of both gates
+     - generated by ``make compare`` on commit 12f6be8, at ``tt`` and ``ss``
    * - waveform plot
      - ``doc/plots/doe_waveform.py``
-     - generated SVG beside this datasheet, from the extracted netlists at ``tt``
+     - generated SVG beside this datasheet, from the extracted netlists of commit 12f6be8 at ``tt``
 
 Not run
 -------
 
-* Input constraints at ``ss`` and on B, C and D. Our second simulation of the checks covers A at ``tt`` only.
-* Fast corner. Neither the sign-off nor the Liberty covers ``ff``, and the keeper's ``ff`` 125 C figure above comes
-  from a hand run of the hold deck only.
-* Waveforms at ``ss``. The plot is drawn at ``tt`` only. At ``ss`` the script ran for the comparisons of t_out and
-  energy with the Liberty, and its plot was not kept.
+* Input constraints in plain decks at ``ss`` and ``ff`` and on B, C and D. The tests cover A at ``tt`` only.
+* Waveforms at ``ss`` and ``ff``. The plot is drawn at ``tt`` only. At ``ss`` and ``ff`` the script ran for the
+  comparisons of t_out and energy with the Liberty, and its plots were not kept.
+* CLKD's own energy against a waveform run. The plot script's windows now take in the CLK edge, and no table holds
+  a CLK edge with an input high (see `Energy`_).
+* Comparison with ``sg13g2_nor4_1`` at ``ff``. ``make compare`` runs ``tt`` and ``ss`` only.
 * Rate sweep. The chain's highest rate and the DTC and skew windows have not been simulated.
 * Keeper at ``ss`` 25 C. The bench cannot tell a keeper from none there (see `Keeper`_).
 
 Runs
 ----
 
-Unless a table says otherwise, the figures come from ``signoff run signoff/lipipe.toml`` on commit 7aaad27, all
-checks at ``tt`` (1.2 V, 25 C) and ``ss`` (1.08 V, 125 C, with the hold rows also at 25 C) on the netlists that
-``signoff extract`` wrote. Its verdict was open on the Liberty, arcs and spec checks, and every row in this
-datasheet that has a limit was met.
+Unless a table says otherwise, the figures come from ``signoff run signoff/lipipe.toml`` on commit 12f6be8, with
+checks at ``tt`` (1.2 V, 25 C), ``ss`` (1.08 V, 125 C) and ``ff`` (1.32 V, -40 C), the hold rows at 25 and 125 C,
+on the netlists that ``signoff extract`` wrote. Its verdict was open on the arcs and spec checks, each failure
+listed in ``signoff/pending``, and every row in this datasheet that has a limit was met.
 
-The Liberty figures come from the Liberty views written by ``make lib`` on commit 2643dd4, read with the
-characteriser's own Liberty reader, and interpolated with ``Table.lookup`` where a point lies between entries.
+The Liberty figures come from the committed Liberty of commit 12f6be8, ``lib/lipipe_ff.lib``,
+``lib/lipipe_tt.lib`` and ``lib/lipipe_ss.lib``, read with the characteriser's own Liberty reader
+(``lipipe.characterise.liberty``) and interpolated with ``Table.lookup`` where a point lies between entries.
 
-Our own runs used the same extracted netlists with one ngspice thread each.
+Our own runs used the extracted netlists of commit 12f6be8 in ``build/extracted`` with one ngspice thread each.
 
-* Waveforms. ``.venv/bin/python doc/plots/doe_waveform.py`` at ``tt`` drew the plot, and the same script with
-  ``--corner ss`` and, at each corner, ``--liberty`` with that corner's Liberty view gave the comparisons with the
-  Liberty tables. It runs the NOR2 and NOR4 in one deck, each with its own supply and ``lipipe_cdly``, and fails if
-  either gate gives a wrong Y in a cycle shown.
-
+* Waveforms. ``.venv/bin/python doc/plots/doe_waveform.py --liberty lib/lipipe_tt.lib`` drew the plot, and the
+  same script with ``--corner ss`` and ``--corner ff``, each with that corner's Liberty, gave the comparisons with
+  the Liberty tables and the energies of the cycle in which Y rises. It runs the NOR2 and NOR4 in one deck, each
+  with its own supply and ``lipipe_cdly``, and fails if either gate gives a wrong Y in a cycle shown. Our script
+  read the NOD steps of `Operation`_ from the waveforms it wrote at ``tt``.
 * Timing and hand calculation. ``benches/doe_timing.sp`` with the header that ``tests/test_handcalc.py`` gives it,
-  at ``tt`` and ``ss``, and the functions of ``lipipe.characterise.handcalc`` called as
+  at ``tt``, ``ss`` and ``ff``, and the functions of ``lipipe.characterise.handcalc`` called as
   ``test_nor4_discharge_against_ngspice`` calls them. The bench reproduced every ``doe_timing`` row of the sign-off
-  run to the printed digits. ``pytest tests/test_handcalc.py -k nor4`` passed.
-* CLKD's own energy in the waveform run. Our script read the waveforms that the plot script wrote at each corner
-  and integrated each gate's supply current over the CLKD edges of cycles 3 and 5, where A is high. It used the
-  plot script's windows, with the fall window ending 50 ps before A falls.
-* Input constraints. A plain deck of the extracted NOR4 at ``tt``, with one ``lipipe_bias`` and ``lipipe_cdly``
-  for each copy of the gate, 5 fF on Y and 133 ps ramps (80 ps from 20% to 80%), placed A 3 ps either side of the
-  middle entry of each of the four checks. The setup against CLK was judged against a copy with A low, and for
-  the setup against CLKD, CLKD came from a ramp 1 ns after CLK. The lowest Y before CLKD falls was judged up to 280 ps after CLK
-  falls, since CLKD fell 302 ps after it. A deck of the same form with A falling 3 ps either side of its setup
-  against CLK gave the NOD dip of `Input constraints`_.
+  run to the printed digits. ``pytest tests/test_handcalc.py -k "nor4 or first_stage"`` passed.
+* Input constraints. ``pytest tests/test_constraints.py -k plain_runs`` ran the four plain-deck tests of A at
+  ``tt``, and all four passed.
+
+Runs of the first delay cell that were not repeated used the netlists of commit 7aaad27 and the Liberty of commit
+2643dd4.
+
 * Pulse width. ``benches/pulse.sp`` and ``benches/pulse_single.sp`` at ``tt`` and ``ss`` with three measures added,
   the first rise and fall of the windowed Y through half the supply from 4.2 ns and the falling ΔCLK of the cycle.
-  Both decks reproduced their y_peak_v rows.
+  Both decks reproduced their y_peak_v rows of that time.
+* CLKD's own energy in the waveform run. A script read the waveforms that the plot script wrote at each corner and
+  integrated each gate's supply current over the CLKD edges of cycles 3 and 5, where A is high. It used the plot
+  script's windows, with the fall window ending 50 ps before A falls.
+* NOD dip. A plain deck of the extracted NOR4 at ``tt`` with A falling 3 ps either side of its setup against CLK.
 * Fast corner. The ``doe_hold`` deck that ``signoff sim signoff/lipipe.toml doe_hold --corner tt`` wrote for
   125 C, in a copy of the tree, with its MOS libraries changed to ``mos_ff`` and VDD to 1.32 V, run with
   ``ngspice -b`` on the extracted cells and, from the ``--schematic`` run, on the schematic cells.
