@@ -178,6 +178,57 @@ middle point of each other input, and then the DOE arc decks over the 5 x 5 grid
 ``report.json`` overlap. The longest were arcs and spec (166 s each, arcs now with both DOE gates, spec with the
 ``doe_setup`` bench), logic (92 s), routed (87 s), DRC of four cells (65 s) and abutment (57 s). The fault took 5 s.
 
+Fifth run, with the fast corner and the tracking delay
+------------------------------------------------------
+
+Commit ``fc29e04`` was run in the same way. It adds the fast corner ``ff`` to the configuration, so that every cell
+is characterised at three corners and every spec row runs at three corners, the redesigned ``lipipe_bias`` and
+``lipipe_cdly``, and the ``dclk_margin`` and ``shared_bias`` benches with their rows at nine supply and temperature
+points and with 30 mismatch samples. The commits after it change only documents and comments. The run ended in
+``SIGNOFF OPEN`` with exit 0.
+
+.. list-table:: Steps of ``.ci/run``
+   :header-rows: 1
+
+   * - Step
+     - Planned on 2 cores
+     - Measured (s)
+   * - tools (checks only, nothing was missing)
+     -
+     - 0
+   * - install Python packages into ``.venv``
+     - 2 min
+     - 55
+   * - cells: layouts, LEF and ``signoff extract`` of four cells
+     - 3 min (with extraction)
+     - 12
+   * - characterisation at ``ff``, ``tt`` and ``ss``, with the Verilog models
+     - 7 min
+     - 1022
+   * - comparison with ``sg13g2_nor4_1``
+     -
+     - 102
+   * - place and route of the block
+     - 6 min
+     - 120
+   * - pytest, 622 tests
+     - 2 min
+     - 109
+   * - ``signoff run``
+     - 25 min (with the block)
+     - 626
+   * - sum of the steps
+     - 45 min
+     - 2046
+
+The whole run took 34 minutes, inside the plan's 45. Characterisation is the step that grew, from 413 s to 1022 s, 10
+minutes over its planned 7. At the old rate a third corner alone would take it to about 620 s. We have not
+measured how the rest splits between the delay cell's tables, where the characteriser now finds a bend along the
+input transition and adds points, and the DOE gates' constraint searches against the new delay cell. Inside ``signoff run`` the checks
+shared the two cores, so the times in its ``report.json`` overlap. The longest were spec (618 s, with 57 runs of the
+``dclk_margin`` bench, three of ``shared_bias`` with sixteen delay cells and gates, and every other bench at three
+corners), arcs (275 s), logic (115 s), abutment (104 s), routed (86 s) and the DRC of four cells (70 s).
+
 Not yet in the run
 ------------------
 
