@@ -25,6 +25,9 @@ SIDE = 0.11
 # VBN's Via1 sits on its gate wire, a little above the track, as in lipipe_cdly.
 VIA_INSET = 0.03
 
+# A pad next to a strap that is joined across the band sits this far from its gate.
+CLEAR = 0.135
+
 # room for the VDD wire that rises through the open PMOS column
 SPREAD = {3: 0.14, 4: 0.14}
 
@@ -66,8 +69,8 @@ def build():
     vbn = join(canvas, rows, "VBN")
 
     # replica gates held on by VDD, through the open PMOS column to the rail
-    first, _ = rows.pad("MNRA", "low", shift=0.135)
-    second, _ = rows.pad("MNRF", "low")
+    first, _ = rows.pad("MNRA", "low", shift=CLEAR)
+    rows.pad("MNRF", "low")
     column = rows.columns[PMOS.index(None)]
     wire(canvas, [(first, low), (column, low), (column, template.VDD_RAIL[0])])
 
