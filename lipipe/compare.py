@@ -29,9 +29,6 @@ SLEW, LOAD = cell_list.SLEWS[2], cell_list.LOADS[2]
 # a point of the kit's 7 x 7 grid inside ours, where our figures are read by interpolation
 KIT_SLEW, KIT_LOAD = 0.0966, 0.0234
 
-KIT_LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
-KIT_LIBERTY_DIR = "libs.ref/sg13g2_stdcell/lib"
-
 # nets of the DOE NOR4 that its supply charges in two cycles of A's pattern, and how many times
 FULL_SWING = ("NOD", "KB", "YB", "Y")
 PARTIAL_SWING = {"FOOT": 1, "PRE1": 1, "PRE2": 1, "MID": 2}
@@ -252,7 +249,7 @@ def gather(doe_lib_dir, record, reference_dir, lef_dir, corners, folder):
         name = corner.name
         doe_library = attempt(lambda: read_library(pathlib.Path(doe_lib_dir) / f"lipipe_{name}.lib"))
         kit_library = attempt(lambda: read_library(pathlib.Path(reference_dir) / record["corners"][name]["liberty"]))
-        theirs = attempt(lambda: read_library(kit.kit_file(f"{KIT_LIBERTY_DIR}/{KIT_LIBERTY[name]}")))
+        theirs = attempt(lambda: read_library(kit.stdcell_liberty(name)))
 
         def from_library(library, read):
             return library if isinstance(library, Missing) else attempt(lambda: read(library))

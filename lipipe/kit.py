@@ -40,6 +40,17 @@ def stdcell_verilog():
     return kit_file("libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v")
 
 
+# the kit's standard-cell Liberty of each of our corners
+STDCELL_LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib",
+                   "ff": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
+
+
+def stdcell_liberty(corner):
+    if corner not in STDCELL_LIBERTY:
+        raise KitError(f"there is no corner {corner}; the kit's Liberty is read at {', '.join(STDCELL_LIBERTY)}")
+    return kit_file(f"libs.ref/sg13g2_stdcell/lib/{STDCELL_LIBERTY[corner]}")
+
+
 def spiceinit():
     return kit_file("libs.tech/ngspice/.spiceinit")
 

@@ -13,9 +13,6 @@ from dataclasses import dataclass
 from lipipe import kit
 from lipipe.characterise import liberty
 
-KIT_LIBERTY_DIR = "libs.ref/sg13g2_stdcell/lib"
-KIT_LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib",
-               "ff": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
 
 # operating point
 FLIP_FLOP = "sg13g2_dfrbp_1"  # of the kit flip-flops tried, the one that gives the architecture's tt and ss rates
@@ -154,12 +151,6 @@ def stage(path_name, corner, clock_slew=CLOCK_SLEW):
     return max(paths, key=lambda found: found.period)
 
 
-def kit_liberty(corner):
-    if corner not in KIT_LIBERTY:
-        raise RivalError(f"there is no corner {corner}; the corners are {', '.join(KIT_LIBERTY)}")
-    return kit.kit_file(f"{KIT_LIBERTY_DIR}/{KIT_LIBERTY[corner]}")
-
-
 def line(found):
     terms = [("clock to Q", found.clock_to_q), ("first NOR2", found.first_gate),
              ("second NOR2", found.second_gate), ("setup", found.setup), ("period", found.period)]
@@ -169,11 +160,11 @@ def line(found):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lipipe.rival")
-    parser.add_argument("corners", nargs="*", default=list(KIT_LIBERTY), help="tt, ss or ff (default all three)")
+    parser.add_argument("corners", nargs="*", default=list(kit.STDCELL_LIBERTY), help="tt, ss or ff (default all three)")
     args = parser.parse_args(argv)
     try:
         for corner in args.corners:
-            print(line(stage(kit_liberty(corner), corner)))
+            print(line(stage(kit.stdcell_liberty(corner), corner)))
     except (RivalError, kit.KitError) as error:
         print(f"rival: {error}", file=sys.stderr)
         return 2

@@ -200,7 +200,7 @@ def test_garbled_table():
 # the kit's own Liberty
 
 def test_kit_library_at_its_corner():
-    library = compare.read_library(kit.kit_file(f"{compare.KIT_LIBERTY_DIR}/{compare.KIT_LIBERTY['tt']}"))
+    library = compare.read_library(kit.stdcell_liberty("tt"))
     compare.check_conditions(library, typical())
     slow = next(corner for corner in corners.read_corners() if corner.name == "ss")
     with pytest.raises(compare.CompareError, match="nom_voltage 1.2, corner ss 1.08"):
@@ -211,7 +211,7 @@ def test_comparison_stays_at_tt_and_ss():
     """The configuration adds ff, which the comparison's table and the kit's Liberty names leave out."""
     assert "ff" in [corner.name for corner in corners.read_corners()]
     assert [corner.name for corner in reference.compared_corners()] == ["tt", "ss"]
-    assert sorted(compare.KIT_LIBERTY) == sorted(reference.COMPARED)
+    assert set(reference.COMPARED) <= set(kit.STDCELL_LIBERTY)
 
 
 def test_comparison_without_one_of_its_corners():

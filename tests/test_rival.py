@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import CASES
-from lipipe import rival
+from lipipe import kit, rival
 from lipipe.characterise import liberty
 
 STAGE = CASES / "rival_stage.lib"
@@ -23,25 +23,25 @@ def edited(tmp_path, old, new):
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_kit_rate_matches_architecture(corner):
-    found = rival.stage(rival.kit_liberty(corner), corner)
+    found = rival.stage(kit.stdcell_liberty(corner), corner)
     assert found.rate == pytest.approx(ARCHITECTURE_RATES[corner], rel=AGREEMENT)
 
 
 def test_kit_fast_corner_is_fastest():
-    rates = {corner: rival.stage(rival.kit_liberty(corner), corner).rate for corner in ("ss", "tt", "ff")}
+    rates = {corner: rival.stage(kit.stdcell_liberty(corner), corner).rate for corner in ("ss", "tt", "ff")}
     assert rates["ss"] < rates["tt"] < rates["ff"]
 
 
 def test_kit_wire_and_first_term():
     """The kit's default wire load 1k gives 9.93 units of 0.0002 pF at fanout one, and clock to Q is the
     Q cell_rise entry of the flip-flop at the clock slew and that load."""
-    library = liberty.parse(rival.kit_liberty("tt").read_text())
+    library = liberty.parse(kit.stdcell_liberty("tt").read_text())
     wire = rival.wire_capacitance(library)
     assert wire == pytest.approx(0.0002 * 9.93)
 
     load = rival.pin_capacitance(library, rival.GATE, rival.GATE_INPUT) + wire
     table = liberty.timing_table(library, rival.FLIP_FLOP, "Q", "CLK", "cell_rise", "rising_edge")
-    found = rival.stage(rival.kit_liberty("tt"), "tt")
+    found = rival.stage(kit.stdcell_liberty("tt"), "tt")
     assert found.launch == "rise"
     assert found.clock_to_q == pytest.approx(table.lookup(rival.CLOCK_SLEW, load))
 

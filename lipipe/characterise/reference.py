@@ -38,8 +38,8 @@ ENERGY_NETLISTS = ("lipipe_bias", "lipipe_cdly", DOE_CELL, KIT_CELL_NAME)
 ENERGY_FIGURES = ("doe_supply_fj", "doe_supply_early_fj", "doe_supply_late_fj", "kit_supply_fj", "dly_supply_fj",
                   "bias_power_uw", "clk_doe_fj", "clk_dly_fj", "clkd_doe_fj", "a_doe_fj", "a_kit_fj")
 
-# The comparison stays at tt and ss, the limits file's corners, although the configuration adds ff: its
-# table, document and tests are written for these two, and lipipe.compare names the kit's Liberty of each.
+# The comparison stays at tt and ss, the limits file's corners, although the configuration adds ff,
+# because its table, document and tests are written for these two.
 COMPARED = ("tt", "ss")
 
 # The bench's two halves must agree this closely, or start-up has not died away.
