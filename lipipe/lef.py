@@ -232,7 +232,7 @@ def antenna_areas(gds_path, cell_name):
 
 # Metal2 tracks
 
-def _landings(metal, dbu):
+def landings(metal, dbu):
     """(half width, height) in database units of a route's landing on a pin shape, centred on a track."""
     r = rules()
     if metal == "Metal1":
@@ -247,14 +247,22 @@ def _landings(metal, dbu):
     return [(round(half / dbu), round(height / dbu)) for half, height in sizes]
 
 
-def _holds(region, x, half, height):
-    """Whether region holds a box 2 * half wide and height high centred on x."""
+def landing_spans(region, x, half, height):
+    """(bottom, top) of the lowest and the highest box 2 * half wide and height high centred on x, in each
+    piece of region that holds one."""
+    if region.is_empty():
+        return []
     bbox = region.bbox()
     strip = db.Region(db.Box(x - half, bbox.bottom, x + half, bbox.top))
     blocked = db.Region()
     for gap in (strip - region).each():
         blocked.insert(db.Box(x - half, gap.bbox().bottom, x + half, gap.bbox().top))
-    return any(piece.bbox().height() >= height for piece in (strip - blocked).each())
+    spans = []
+    for piece in (strip - blocked).each():
+        box = piece.bbox()
+        if box.height() >= height:
+            spans += [(box.bottom, box.bottom + height), (box.top - height, box.top)]
+    return spans
 
 
 def covers_track(region, metal, dbu):
@@ -267,10 +275,10 @@ def covers_track(region, metal, dbu):
         return False
     step = round(template.METAL2_PITCH / dbu)
     bbox = region.bbox()
-    for half, height in _landings(metal, dbu):
+    for half, height in landings(metal, dbu):
         first = -(-(bbox.left + half) // step)
         last = (bbox.right - half) // step
-        if any(_holds(region, track * step, half, height) for track in range(first, last + 1)):
+        if any(landing_spans(region, track * step, half, height) for track in range(first, last + 1)):
             return True
     return False
 

@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from conftest import DBU, ROOT, SCHEMATICS
-from lipipe import cells, template
+from lipipe import cells, lef, template
 from lipipe.lef import read_pininfo
 from lipipe.rules import rules
 from lipipe.verilog import MODELS, write_verilog
@@ -41,30 +41,12 @@ def test_cell_builds_with_its_ports(built, name):
     assert sorted(canvas.pins) == sorted(read_pininfo(SCHEMATICS / f"{name}.cdl", name))
 
 
-
 # Via1 landings of the DOE gates
 
 def landing_spans(region, x):
     """Lowest and highest Via1 landing on Metal1, as (bottom, top) in database units, in each piece
     of region that holds one centred on x, with the landing either way round."""
-    r = rules()
-    sizes = [(r.via1_size / 2 + r.via1_metal1_enclosure, r.via1_size + 2 * r.via1_metal1_endcap),
-             (r.via1_size / 2 + r.via1_metal1_endcap, r.via1_size + 2 * r.via1_metal1_enclosure)]
-    spans = []
-    if region.is_empty():
-        return spans
-    bbox = region.bbox()
-    for half, height in sizes:
-        half, height = round(half / DBU), round(height / DBU)
-        strip = db.Region(db.Box(x - half, bbox.bottom, x + half, bbox.top))
-        blocked = db.Region()
-        for gap in (strip - region).each():
-            blocked.insert(db.Box(x - half, gap.bbox().bottom, x + half, gap.bbox().top))
-        for piece in (strip - blocked).each():
-            box = piece.bbox()
-            if box.height() >= height:
-                spans += [(box.bottom, box.bottom + height), (box.top - height, box.top)]
-    return spans
+    return [span for half, height in lef.landings("Metal1", DBU) for span in lef.landing_spans(region, x, half, height)]
 
 
 def clear_landing(spans, others, space):
