@@ -20,6 +20,21 @@ class RowError(ValueError):
     pass
 
 
+# A row at a cell's side keeps its diffusion this far in, so that the template's pSD encloses it (pSD.c).
+SIDE = 0.11
+
+
+def first_column(rules):
+    """x of a row's first strap, when the row starts at the cell's left side."""
+    return rules.cont_size / 2 + rules.cont_activ_enclosure + SIDE
+
+
+def fitted_width(last, rules):
+    """Width in whole sites of a cell whose rows end on a strap at x = last, with SIDE left on the right."""
+    right = last + first_column(rules)
+    return int(-(-round(right / template.SITE_WIDTH, 6) // 1)) * template.SITE_WIDTH
+
+
 def check_drawn(devices, *rows):
     """Every device of the schematic must be on one of the rows."""
     drawn = set().union(*(row.drawn for row in rows))
@@ -305,6 +320,14 @@ class Rows:
                 self.canvas.box("GatPoly", gate.x - half, gate.bottom - cap, gate.x + half, gate.top + cap)
 
     # lookups for the wiring
+
+    def join(self, net):
+        """Joins a net's NMOS and PMOS straps in one Metal1 column across the band; returns its x."""
+        low = self.strap("nmos", net)
+        high = self.strap("pmos", net)
+        half = self.rules.metal1_width / 2
+        self.canvas.metal1(low.x - half, low.metal_bottom, low.x + half, high.metal_top)
+        return low.x
 
     def strap_x(self, band, net):
         found = [strap.x for strap in self.straps[band] if strap.net == net]

@@ -10,7 +10,7 @@ above their band, next to the well tap.
 
 from lipipe import template
 from lipipe.draw import Canvas
-from lipipe.rows import JUNCTION, Rows, check_drawn
+from lipipe.rows import JUNCTION, Rows, check_drawn, first_column, fitted_width
 from lipipe.schematic import read_devices
 from lipipe.cells import schematic_path
 
@@ -18,9 +18,6 @@ NAME = "lipipe_bias"
 
 NMOS = ["VBP", "MNRA", JUNCTION, "MNRF", "VSS", "MNC", "VSS", "MND", "VBN"]
 PMOS = ["VBP", "MPD", "VDD", None, "VDD", "MPC", "VDD", "MPM", "VBN"]
-
-# The diffusion keeps this far from the cell's sides, so that the row's pSD encloses it (pSD.c).
-SIDE = 0.11
 
 # VBN's Via1 sits on its gate wire, a little above the track, as in lipipe_cdly.
 VIA_INSET = 0.03
@@ -32,18 +29,6 @@ CLEAR = 0.135
 SPREAD = {3: 0.14, 4: 0.14}
 
 
-def strap_end(rules):
-    return rules.cont_size / 2 + rules.cont_activ_enclosure
-
-
-def join(canvas, rows, net):
-    low = rows.strap("nmos", net)
-    high = rows.strap("pmos", net)
-    half = canvas.rules.metal1_width / 2
-    canvas.metal1(low.x - half, low.metal_bottom, low.x + half, high.metal_top)
-    return low.x
-
-
 def wire(canvas, points):
     canvas.metal1_path(points)
 
@@ -53,9 +38,8 @@ def build():
 
     # the cell is as wide as its rows need
     trial = Rows(Canvas(NAME, 48.0), devices, NMOS, PMOS, 0.0, spread=SPREAD)
-    start = strap_end(trial.rules) + SIDE
-    right = trial.right + start + strap_end(trial.rules) + SIDE
-    width = int(-(-round(right / template.SITE_WIDTH, 6) // 1)) * template.SITE_WIDTH
+    start = first_column(trial.rules)
+    width = fitted_width(trial.right + start, trial.rules)
 
     canvas = Canvas(NAME, width)
     canvas.frame()
@@ -65,8 +49,8 @@ def build():
     low, high = template.track("low"), template.track("high")
 
     # diode columns
-    vbp = join(canvas, rows, "VBP")
-    vbn = join(canvas, rows, "VBN")
+    vbp = rows.join("VBP")
+    vbn = rows.join("VBN")
 
     # replica gates held on by VDD, through the open PMOS column to the rail
     first, _ = rows.pad("MNRA", "low", shift=CLEAR)

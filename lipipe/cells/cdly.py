@@ -10,7 +10,7 @@ nothing crosses the cell on Metal2.
 
 from lipipe import template
 from lipipe.draw import Canvas
-from lipipe.rows import Rows, check_drawn
+from lipipe.rows import Rows, check_drawn, first_column, fitted_width
 from lipipe.schematic import read_devices
 from lipipe.cells import schematic_path
 
@@ -34,18 +34,6 @@ VIA_INSET = 0.03
 # A pin holds a Via1 landing on its Metal2 track: 0.21 um across it and 0.29 um along it.
 LANDING = (0.105, 0.145)
 
-# The diffusion keeps this far from the cell's sides, so that the row's pSD encloses it (pSD.c).
-SIDE = 0.11
-
-
-def join(canvas, rows, net):
-    """Joins a net's NMOS and PMOS straps in one Metal1 column across the band."""
-    low = rows.strap("nmos", net)
-    high = rows.strap("pmos", net)
-    half = canvas.rules.metal1_width / 2
-    canvas.metal1(low.x - half, low.metal_bottom, low.x + half, high.metal_top)
-    return low.x
-
 
 def wire(canvas, points):
     canvas.metal1_path(points)
@@ -56,10 +44,6 @@ def nearest_track(x):
     return round(x / pitch) * pitch
 
 
-def strap_end(rules):
-    return rules.cont_size / 2 + rules.cont_activ_enclosure
-
-
 def build():
     devices = read_devices(schematic_path(NAME), NAME)
     keep = {(band, column): "outer" for band in ("nmos", "pmos") for column in CROSSED}
@@ -67,11 +51,10 @@ def build():
 
     # rows placed so that the CLK gate lands on a Metal2 track, and the cell as wide as they need
     trial = Rows(Canvas(NAME, 48.0), devices, NMOS, PMOS, 0.0, keep=keep, spread=spread)
-    start = strap_end(trial.rules) + SIDE
+    start = first_column(trial.rules)
     clk = trial.gate("MN1").x + start
     start += -(-clk // template.METAL2_PITCH) * template.METAL2_PITCH - clk
-    right = trial.right + start + strap_end(trial.rules) + SIDE
-    width = int(-(-round(right / template.SITE_WIDTH, 6) // 1)) * template.SITE_WIDTH
+    width = fitted_width(trial.right + start, trial.rules)
 
     canvas = Canvas(NAME, width)
     canvas.frame()
@@ -100,7 +83,7 @@ def build():
     canvas.pin("CLK", "Metal1", x - across, low - 0.08, x + across, low - 0.08 + rise)
 
     # S1 to the restoring inverter's first finger, whose poly bar reaches the second
-    x = join(canvas, rows, "S1")
+    x = rows.join("S1")
     first = rows.gate("MNR1", 0).x
     second = rows.gate("MNR1", 1).x
     pad, _ = rows.pad("MNR1", "high", shift=-CLEAR)
@@ -109,7 +92,7 @@ def build():
     canvas.box("GatPoly", first - length / 2, high - length / 2, second + length / 2, high + length / 2)
 
     # CLKD pin on the output straps, with a tab on the low track over a Metal2 track
-    x = join(canvas, rows, "CLKD")
+    x = rows.join("CLKD")
     canvas.pin("CLKD", "Metal1", x - 0.08, rows.strap("nmos", "CLKD").metal_bottom,
                x + 0.08, rows.strap("pmos", "CLKD").metal_top)
     track = nearest_track(x)
