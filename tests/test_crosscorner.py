@@ -10,7 +10,7 @@ from lipipe.crosscorner import CrossCornerError, Point, Result
 
 EXTRACTED = ROOT / "build" / "extracted"
 
-# The cases are the log of sf, 25 C, 1.2 V from run_points, as it was and cut or spoiled by hand.
+# The cases are the log of sf, 25 C, 1.2 V from run_points: as it was, cut after margin_rise_ps, and with tdis_ps spoiled.
 GOOD = CASES / "crosscorner_good.out"
 GARBLED = CASES / "crosscorner_garbled.out"
 TRUNCATED = CASES / "crosscorner_truncated.out"

@@ -838,8 +838,8 @@ Two-phase timing
 ----------------
 
 With the present ``lipipe_cdly``, ΔCLK is 84.2 ps rising and 88.6 ps falling at ``tt``, 134.2 and 136.0 ps at
-``ss``, and 58.0 and 60.2 ps at ``ff`` (rows ``dclk_rise_tt``, ``dclk_rise_points`` at each corner's own point and
-``dclk_fall`` of the same run). That is 1.5 to 1.8 times the NOR2's t_dis. The reference of ``lipipe_bias`` is a
+``ss``, and 58.0 and 60.2 ps at ``ff`` (rows ``dclk_rise_points`` and ``dclk_fall_points`` at each corner's own point, of the
+same run). That is 1.5 to 1.8 times the NOR2's t_dis. The reference of ``lipipe_bias`` is a
 copy of the DOE footer and one input, and the margin rows of the ``lipipe_cdly`` datasheet bound ΔCLK over the
 NOR4's t_dis. A NOR2 on the same cells has that margin and the 11% by which its own discharge is shorter. The
 first delay cell gave 301.0 and 294.5 ps at ``tt``, 5.7 to 6.7 times the NOR2's t_dis, which was finding D1.

@@ -954,8 +954,8 @@ Two-phase timing
 
 The two-phase timing of the architecture takes the figures above together with ΔCLK. With the present
 ``lipipe_cdly``, ΔCLK is 84.2 ps rising and 88.6 ps falling at ``tt``, 134.2 and 136.0 ps at ``ss``, and 58.0 and
-60.2 ps at ``ff`` (rows ``dclk_rise_tt``, ``dclk_rise_points`` at each corner's own point and ``dclk_fall`` of the
-same run). That is 1.4 to 1.6 times t_dis. The first delay cell gave 301.0 and 294.5 ps at ``tt``, five to six
+60.2 ps at ``ff`` (rows ``dclk_rise_points`` and ``dclk_fall_points`` at each corner's own point, of the same
+run). That is 1.4 to 1.6 times t_dis. The first delay cell gave 301.0 and 294.5 ps at ``tt``, five to six
 times t_dis, and the time beyond t_dis and a margin was paid in every half period (finding D1). ΔCLK now follows
 t_dis from corner to corner, and the ``lipipe_cdly`` datasheet, section Margin, bounds its margin over the NOR4's
 t_dis in the same run at every corner, supply and temperature.
