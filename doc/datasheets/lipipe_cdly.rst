@@ -445,7 +445,7 @@ Runs
 
 The figures of `Operation`_, `Margin`_ and `Speed`_ come from one ``signoff run signoff/lipipe.toml`` on commit
 12f6be8, on the netlists that ``signoff extract`` wrote for its layouts (``spec/values.csv`` of that run). The cross
-corners come from ``make sweep`` on commit f316812, whose layouts and netlists are those of 12f6be8. The hand
+corners come from ``make sweep`` on commit 968eddc, whose layouts and netlists are those of 12f6be8. The hand
 calculation's figures come from the steps of ``test_first_stage_fall_against_ngspice``, run with their figures
 printed, at ``tt`` and ``ss`` on the same netlists. The Liberty figures are read with the characteriser's own reader
 from the committed Liberty files. The 8.9 ps of the stronger sizing come from a ``signoff sim`` of the
