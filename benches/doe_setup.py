@@ -86,7 +86,7 @@ def run(folder, name, vdd, clock_edge, copies, measures, expected):
                        stop=number(clk_fall + clock_edge + STOP_AFTER),
                        copies="\n".join(COPY.format(name=copy, data=data, load=LOAD) for copy, data in copies),
                        measures="\n".join(measures))
-    log = ngspice.run(text, folder, name=name, timeout=600)
+    log = ngspice.run(text, folder, name=name)
     return measure.read_figures(log, expected)
 
 

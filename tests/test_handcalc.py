@@ -43,7 +43,7 @@ def test_first_stage_fall_against_ngspice(tmp_path):
         pytest.fail(f"{', '.join(missing)} missing; run signoff extract on the cells first")
 
     corner = typical_corner()
-    log = ngspice.run(bench_deck(corner, EXTRACTED), tmp_path, name="bias", timeout=120)
+    log = ngspice.run(bench_deck(corner, EXTRACTED), tmp_path, name="bias")
     figures = read_figures(log, ["s1_fall_ps", "vbn_v"])
     stack = handcalc.starved_stack(corner["process"], corner["temp"], corner["vdd"], figures["vbn_v"],
                                    tmp_path / "stack")
@@ -72,7 +72,7 @@ def test_nor4_discharge_against_ngspice(tmp_path):
         pytest.fail(f"{', '.join(missing)} missing; run signoff extract on the cells first")
 
     corner = typical_corner()
-    log = ngspice.run(bench_deck(corner, DOE_EXTRACTED, DOE_BENCH), tmp_path, name="doe_timing", timeout=300)
+    log = ngspice.run(bench_deck(corner, DOE_EXTRACTED, DOE_BENCH), tmp_path, name="doe_timing")
     figures = read_figures(log, ["nor4_tdis_ps", "nor4_keeper_threshold_v", "nor4_nod_cap_ff"])
     stack = handcalc.discharge_stack(corner["process"], corner["temp"], corner["vdd"], tmp_path / "stack")
 

@@ -299,7 +299,7 @@ def starved_stack(process, temp, vdd, vbn, folder, schematic=SCHEMATIC, cell=CEL
     deck = STARVED_DECK.format(cell=cell, process=process, temp=temp, vdd=vdd, vbn=vbn,
                                switch=instance(find_device(devices, SWITCH, schematic)),
                                starver=instance(find_device(devices, STARVER, schematic)))
-    log = ngspice.run(deck, folder, name="starved", timeout=60)
+    log = ngspice.run(deck, folder, name="starved")
     figures = measure.read_figures(log, ["stack_current_a", "middle_v"])
     return Starved(figures["stack_current_a"], figures["middle_v"])
 
@@ -416,7 +416,7 @@ def discharge_stack(process, temp, vdd, folder, schematic=DOE_SCHEMATIC, cell=DO
                              keeper_p=instance(keeper_p), keeper_n=instance(keeper_n),
                              input=instance(first_input), footer=instance(find_device(devices, FOOTER, schematic)),
                              follower_current=THRESHOLD_CURRENT_PER_SQUARE * first_input.width / first_input.length)
-    log = ngspice.run(deck, folder, name="stack", timeout=60)
+    log = ngspice.run(deck, folder, name="stack")
     figures = measure.read_figures(log, ["threshold_v", "stack_current_a", "foot_on_v", "foot_precharged_v"])
     return Stack(figures["threshold_v"], figures["stack_current_a"], figures["foot_on_v"],
                  figures["foot_precharged_v"])

@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 
@@ -12,7 +13,18 @@ class NgspiceError(RuntimeError):
     pass
 
 
-def run(deck, folder, name="run", timeout=300):
+# In a .control block ngspice goes on after an analysis fails and may still exit with 0, so
+# its own messages are read from the log as well. A measure that finds nothing also prints
+# an error, and is left to the reader of the figures, which names the missing one.
+FAILURE = re.compile(r"^\s*Error\b(?!: measure)|simulation\(s\) aborted|Timestep too small", re.IGNORECASE)
+
+
+def failures(log_text):
+    """ngspice's own lines that tell of a failed analysis or an unread deck."""
+    return [line.strip() for line in log_text.splitlines() if FAILURE.search(line)]
+
+
+def run(deck, folder, name="run"):
     """Runs the deck text in batch mode and returns the path of its log (stdout and stderr)."""
     executable = shutil.which("ngspice")
     if executable is None:
@@ -30,13 +42,14 @@ def run(deck, folder, name="run", timeout=300):
     # The kit's .spiceinit finds the models through $PDK_ROOT/$PDK.
     environment = dict(os.environ, PDK=kit.KIT_NAME, PDK_ROOT=str(kit.kit_root().parent))
 
+    # No time limit is set here, because a loaded machine would fail a correct run. A deck that
+    # cannot converge ends with ngspice's own message, and CI's limit bounds the whole run.
     with log_path.open("w") as log:
-        try:
-            result = subprocess.run([executable, "-b", deck_path.name], cwd=folder, env=environment,
-                                    stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise NgspiceError(f"ngspice ran over {timeout} s on {deck_path}") from None
-    if result.returncode != 0:
-        tail = "\n".join(log_path.read_text(errors="replace").splitlines()[-10:])
-        raise NgspiceError(f"ngspice exited with {result.returncode} on {deck_path}:\n{tail}")
+        result = subprocess.run([executable, "-b", deck_path.name], cwd=folder, env=environment,
+                                stdout=log, stderr=subprocess.STDOUT)
+    text = log_path.read_text(errors="replace")
+    messages = failures(text)
+    if result.returncode != 0 or messages:
+        shown = "\n".join(messages[:10]) or "\n".join(text.splitlines()[-10:])
+        raise NgspiceError(f"ngspice exited with {result.returncode} on {deck_path}:\n{shown}")
     return log_path
