@@ -26,8 +26,10 @@ KIT = reference.KIT_CELL_NAME
 # the middle of our grid, where both gates are compared
 SLEW, LOAD = cell_list.SLEWS[2], cell_list.LOADS[2]
 
-# a point of the kit's 7 x 7 grid inside ours, where our figures are read by interpolation
-KIT_SLEW, KIT_LOAD = 0.0966, 0.0234
+# a point of the kit's 7 x 7 grid inside ours, where our deck runs on the kit cell's two netlists
+KIT_SLEW, KIT_LOAD = reference.GRID_POINT.slew, reference.GRID_POINT.load
+GRID_LABELS = (("A to Y delay, Y rising", "cell_rise"), ("A to Y slew, Y rising", "rise_transition"),
+               ("A to Y delay, Y falling", "cell_fall"), ("A to Y slew, Y falling", "fall_transition"))
 
 # nets of the DOE NOR4 that its supply charges in two cycles of A's pattern, and how many times
 FULL_SWING = ("NOD", "KB", "YB", "Y")
@@ -153,6 +155,17 @@ def figure(record, corner, group, name):
     return float(value)
 
 
+def grid_figure(record, corner, netlist, kind):
+    """One figure of the kit cell's grid point, on the CDL or the extracted netlist, in ps."""
+    try:
+        value = record["corners"][corner]["grid_point"][netlist][kind]
+    except (KeyError, TypeError):
+        raise CompareError(f"the reference run has no grid point {kind} on the {netlist} netlist at {corner}") from None
+    if not isinstance(value, (int, float)):
+        raise CompareError(f"the reference run's grid point {kind} on the {netlist} netlist at {corner} is {value!r}")
+    return float(value)
+
+
 def attempt(read):
     try:
         return read()
@@ -210,6 +223,12 @@ def percent(ours, theirs):
     return (ours - theirs) / theirs * 100
 
 
+def difference_of(ours, theirs):
+    if isinstance(ours, Missing) or isinstance(theirs, Missing):
+        return Missing("a figure is missing")
+    return attempt(lambda: percent(ours, theirs))
+
+
 def largest_difference(differences):
     """The difference furthest from zero, with its sign."""
     if not differences:
@@ -241,7 +260,7 @@ def gather(doe_lib_dir, record, reference_dir, lef_dir, corners, folder):
     """Every entry of the document, figures or Missing."""
     names = [corner.name for corner in corners]
     entries = {"area": {}, "rise": {}, "fall": {}, "energy": {}, "leakage": {}, "states": {}, "breakdown": {},
-               "kit": {}, "checks": {}}
+               "kit": {}, "kit_leakage": {}, "checks": {}}
     entries["area"][DOE] = attempt(lambda: macro_area(pathlib.Path(lef_dir) / f"{DOE}.lef", DOE))
     entries["area"][KIT] = attempt(lambda: macro_area(kit.kit_file(reference.KIT_LEF), KIT))
 
@@ -285,26 +304,21 @@ def gather(doe_lib_dir, record, reference_dir, lef_dir, corners, folder):
 
         # our kit cell against the kit's Liberty
         rows = []
-        for label, kind in (("A to Y delay, Y rising (ps)", "cell_rise"), ("A to Y slew, Y rising", "rise_transition"),
-                            ("A to Y delay, Y falling", "cell_fall"), ("A to Y slew, Y falling", "fall_transition")):
-            ours = from_library(kit_library, lambda lib: 1000 * arc_value(lib, KIT, "Y", "A", "combinational", kind,
-                                                                           KIT_SLEW, KIT_LOAD))
+        for label, kind in GRID_LABELS:
             kits = from_library(theirs, lambda lib: 1000 * arc_value(lib, KIT, "Y", "A", "combinational", kind,
                                                                       KIT_SLEW, KIT_LOAD))
-            difference = (Missing("a figure is missing") if isinstance(ours, Missing) or isinstance(kits, Missing)
-                          else attempt(lambda: percent(ours, kits)))
-            rows.append((label, ours, kits, difference))
-
-        ours = from_library(kit_library, lambda lib: leakage_states(lib, KIT)[1])
-        kits = from_library(theirs, lambda lib: attribute_number(cell_group(lib, KIT), "cell_leakage_power", KIT))
-        difference = (Missing("a figure is missing") if isinstance(ours, Missing) or isinstance(kits, Missing)
-                      else attempt(lambda: percent(ours, kits)))
-        rows.append(("leakage, average (pW)", ours, kits, difference))
+            cdl = attempt(lambda: grid_figure(record, name, "cdl", kind))
+            extracted = attempt(lambda: grid_figure(record, name, "extracted", kind))
+            rows.append((label, kits, cdl, extracted, difference_of(cdl, kits), difference_of(extracted, cdl)))
         if not isinstance(theirs, Missing):
             conditions = attempt(lambda: check_conditions(theirs, corner))
             if isinstance(conditions, Missing):
-                rows = [(label, ours, kits, conditions) for label, ours, kits, _ in rows]
+                rows = [row[:4] + (conditions, conditions) for row in rows]
         entries["kit"][name] = rows
+
+        ours = from_library(kit_library, lambda lib: leakage_states(lib, KIT)[1])
+        kits = from_library(theirs, lambda lib: attribute_number(cell_group(lib, KIT), "cell_leakage_power", KIT))
+        entries["kit_leakage"][name] = (ours, kits, difference_of(ours, kits))
 
         # checks against a second simulation and a hand calculation
         checks = []
@@ -431,14 +445,26 @@ def document(entries, record):
     lines += grid(["Cell", "State"] + names, rows) + [""]
 
     lines += ["Our kit cell against the kit's Liberty", "--------------------------------------", "",
-              f"At {KIT_SLEW:g} ns and {KIT_LOAD * 1000:g} fF, a point of the kit's grid inside ours, our tables "
-              "are read by bilinear interpolation. The kit's figures come from its typical 1.20 V 25 C and slow "
-              "1.08 V 125 C libraries. Differences are ours over the kit's.", ""]
+              f"At {KIT_SLEW:g} ns and {KIT_LOAD * 1000:g} fF, a point of the kit's grid inside ours, our arc deck "
+              "runs on the kit's own CDL of the cell and on our extraction of its layout, with the input edge of "
+              "every deck of ours. The kit's figures come from its typical 1.20 V 25 C and slow 1.08 V 125 C "
+              "libraries. The CDL figures must lie within "
+              + " and ".join(f"{share * 100:g}% of the kit's at {corner}"
+                             for corner, share in reference.GRID_TOLERANCE.items())
+              + ", which tests/test_compare.py checks. The last column is what our extraction changes against the "
+              "CDL, which holds no wiring and is the netlist the kit's tables most likely come from. The tables "
+              "above compare both gates on their extractions.", ""]
     rows = []
     for name in names:
-        for label, ours, kits, difference in entries["kit"][name]:
-            rows.append([name, label, cell_text(ours), cell_text(kits), cell_text(difference, 2)])
-    lines += grid(["Corner", "Figure", "Ours", "Kit", "Difference (%)"], rows) + [""]
+        for label, kits, cdl, extracted, cdl_difference, extracted_difference in entries["kit"][name]:
+            rows.append([name, label, cell_text(kits), cell_text(cdl), cell_text(extracted),
+                         cell_text(cdl_difference, 2), cell_text(extracted_difference, 2)])
+    lines += grid(["Corner", "Figure (ps)", "Kit", "CDL", "Extracted", "CDL over kit (%)",
+                   "Extracted over CDL (%)"], rows) + [""]
+    lines += ["The kit cell's average leakage in our Liberty, against the kit's.", ""]
+    rows = [[name, *(cell_text(value, digits) for value, digits in zip(entries["kit_leakage"][name], (3, 3, 2)))]
+            for name in names]
+    lines += grid(["Corner", "Ours (pW)", "Kit (pW)", "Difference (%)"], rows) + [""]
 
     lines += ["Checks", "------", "",
               "Signoff simulates neither the energy per cycle nor the kit cell's leakage, so one figure of each "

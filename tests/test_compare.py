@@ -318,3 +318,56 @@ def test_energy_with_a_missing_driver():
     entries = driver_entries(clk_doe_fj=compare.Missing("no CLK driver figure"))
     assert isinstance(compare.with_drivers(entries, compare.DOE, "tt"), compare.Missing)
     assert compare.with_drivers(entries, compare.KIT, "tt") == pytest.approx(10.0)
+
+
+# the kit's grid point
+
+def kit_tables(corner):
+    library = compare.read_library(kit.stdcell_liberty(corner))
+    return {table: 1000 * compare.arc_value(library, compare.KIT, "Y", "A", "combinational", table,
+                                            compare.KIT_SLEW, compare.KIT_LOAD)
+            for table in reference.GRID_TABLES.values()}
+
+
+@pytest.mark.parametrize("corner", sorted(reference.GRID_TOLERANCE))
+def test_kit_grid_point_on_its_cdl_matches_its_liberty(tmp_path, corner):
+    """Our arc deck on the kit's CDL of sg13g2_nor4_1 gives the kit's four figures at its grid point."""
+    found = {item.name: item for item in corners.read_corners()}[corner]
+    job = reference.grid_point_job(found, reference.cdl_netlist(tmp_path), "cdl")
+    ours = reference.grid_point_figures(measure.read_figures(ngspice.run(job.deck, tmp_path, name="grid"),
+                                                             job.expected))
+    assert reference.grid_misfits(ours, kit_tables(corner), reference.GRID_TOLERANCE[corner]) == []
+
+
+GRID = {"cell_rise": 408.7, "rise_transition": 441.9, "cell_fall": 132.1, "fall_transition": 102.1}
+
+
+@pytest.mark.parametrize("share", [1.0301, 0.9699])
+def test_grid_figure_just_past_the_tolerance(share):
+    ours = dict(GRID, cell_fall=GRID["cell_fall"] * share)
+    assert reference.grid_misfits(ours, GRID, 0.03) == [f"cell_fall {ours['cell_fall']:.4g} ps against the "
+                                                        "kit's 132.1 ps"]
+
+
+@pytest.mark.parametrize("share", [1.0299, 0.9701])
+def test_grid_figure_just_inside_the_tolerance(share):
+    assert reference.grid_misfits(dict(GRID, rise_transition=GRID["rise_transition"] * share), GRID, 0.03) == []
+
+
+def test_grid_figure_missing():
+    with pytest.raises(reference.ReferenceRunError, match="no figure for rise_transition"):
+        reference.grid_misfits({key: value for key, value in GRID.items() if key != "rise_transition"}, GRID, 0.03)
+    with pytest.raises(reference.ReferenceRunError, match="printed no slew_fall_0"):
+        reference.grid_point_figures({"delay_rise_0": 1e-10, "slew_rise_0": 1e-10, "delay_fall_0": 1e-10})
+
+
+def test_cdl_netlist_turns_transistors_into_instances(tmp_path):
+    text = reference.cdl_netlist(tmp_path).read_text()
+    assert text.splitlines()[0].split() == [".SUBCKT", "sg13g2_nor4_1", "Y", "A", "B", "C", "D", "VDD", "VSS"]
+    devices = [line for line in text.splitlines() if line[:1] in "MX"]
+    assert len(devices) == 8 and all(line.startswith("X") for line in devices)
+
+
+def test_cdl_without_the_cell(tmp_path):
+    with pytest.raises(reference.ReferenceRunError, match="has no .SUBCKT sg13g2_nor4_1"):
+        reference.cdl_netlist(tmp_path, cdl=CASES / "other_cell.cdl")

@@ -109,11 +109,11 @@ def test_bisection_ends_near_one_ps(check, related, data):
 @pytest.mark.parametrize("check", constraints.CHECKS, ids=lambda check: check.name)
 def test_every_edge_starts_inside_the_run(check):
     times = constraints.layout(check, VDD, 0.5, 0.5, 1.5e-9)
-    ramp = constraints.ramp(0.5)
+    before, after = constraints.half(0.5), constraints.span(0.5) - constraints.half(0.5)
     for value in (times.passing, times.failing):
         middle = times.related - value if check.setup else times.related + value
-        assert middle - ramp / 2 >= constraints.deck.START
-        assert middle + ramp / 2 < times.stop
+        assert middle - before >= constraints.deck.START - 1e-18
+        assert middle + after < times.stop
 
 
 # reading

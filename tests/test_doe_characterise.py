@@ -6,6 +6,7 @@ import pytest
 from conftest import ROOT
 from lipipe.characterise import corners, doe, liberty, measure, ngspice
 from lipipe.characterise import library as cell_list
+from lipipe.characterise import edge as input_edge
 from lipipe.characterise.deck import Point
 
 NOR2 = cell_list.CELLS["lipipe_doenor2_1"]
@@ -79,14 +80,21 @@ def test_statetable_text():
 # deck pieces
 
 def test_wave_toggles_at_each_edge():
-    assert doe.wave(1.2, 0.1, 1.0, 3.0) == "[ 0 0 1 0 1.1 1.2 3 1.2 3.1 0 ]"
+    """Each edge takes the configured shape, from the rail it leaves at its start time."""
+    edge = input_edge.configured()
+    values = [float(word) for word in doe.wave(1.2, 0.1, 1e-9, 3e-9).strip("[ ]").split()]
+    pairs = list(zip(values[0::2], values[1::2]))
+    count = len(edge.points)
+    assert pairs[0] == (0, 0) and len(pairs) == 1 + 2 * count
+    assert pairs[1] == (1e-9, 0) and pairs[count] == pytest.approx((1e-9 + edge.length(0.1), 1.2))
+    assert pairs[count + 1] == (3e-9, 1.2) and pairs[-1] == pytest.approx((3e-9 + edge.length(0.1), 0))
     assert doe.wave(1.2, 0.1) == "[ 0 0 ]"
 
 
-def test_edge_times_step_by_ramp_and_settling():
+def test_edge_times_step_by_edge_and_settling():
     point = Point(0.06, 0.005)
     times = doe.edge_times(point, 1.0, count=2)
-    assert times[1] - times[0] == pytest.approx(0.1e-9 + 1e-9)
+    assert times[1] - times[0] == pytest.approx(input_edge.configured().length(0.06) + 1e-9)
     assert len(times) == 3
 
 
@@ -191,16 +199,16 @@ def committed_table(corner, cell, related, kind):
 
 # A plain deck written apart from doe.py: both clocks rise first, then A rises at the middle
 # slew, and Y falls through the NAND as NOD discharges. The CLK arc raises A in the hold phase
-# and then CLK.
+# and then CLK. Each edge is the configured input edge, as in every characterisation deck.
 SECOND_DECK = """\
 * late arc {related} of lipipe_doenor2_1, second simulation
 .lib {models} mos_tt
 .include {netlist}
 .temp 25
 vdd vdd 0 1.2
-vclkd clkd 0 pwl(0 0 {clkd} 0 {clkd_end} 1.2)
-vclk clk 0 pwl(0 0 {clk} 0 {clk_end} 1.2)
-va a 0 pwl(0 0 {a} 0 {a_end} 1.2)
+vclkd clkd 0 pwl(0 0 {clkd})
+vclk clk 0 pwl(0 0 {clk})
+va a 0 pwl(0 0 {a})
 x a 0 clk clkd y vdd 0 lipipe_doenor2_1
 cy y 0 5f
 .control
@@ -215,13 +223,13 @@ meas tran slew trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1
 @pytest.mark.parametrize("related", ["A", "CLK"])
 def test_late_arc_against_a_second_simulation(related, tmp_path):
     from lipipe import kit
-    ramp = 0.08e-9 / 0.6
     if related == "A":
         edges = {"clk": 0.2e-9, "clkd": 1.0e-9, "a": 2.0e-9}
     else:
         edges = {"clkd": 0.2e-9, "a": 1.0e-9, "clk": 2.0e-9}
-    values = {name: f"{time:.4g}" for name, time in edges.items()}
-    values.update({f"{name}_end": f"{time + ramp:.4g}" for name, time in edges.items()})
+    values = {name: " ".join(f"{when:.5g} {level:.4g}" for when, level in
+                             input_edge.configured().values(time, 0.08, 0.0, 1.2))
+              for name, time in edges.items()}
     text = SECOND_DECK.format(related=related, node=related.lower(), models=kit.models_dir() / "cornerMOSlv.lib",
                               netlist=ROOT / "build" / "extracted" / "lipipe_doenor2_1.spice", **values)
     figures = measure.read_figures(ngspice.run(text, tmp_path), ["delay", "slew"])

@@ -14,6 +14,7 @@ import math
 from dataclasses import dataclass
 
 from lipipe.characterise import deck, liberty
+from lipipe.characterise import edge as input_edge
 from lipipe.characterise.corners import ROOT
 from lipipe.characterise.library import BIAS_FIXTURE
 from lipipe.lef import read_pininfo
@@ -33,7 +34,7 @@ NEAR_STEPS = math.ceil(math.log2(2 * NEAR_BRACKET / RESOLUTION))
 SHIFT_LIMIT = 0.02
 
 # A bracket end that must pass or fail outright leaves this much after the last edge it waits for. CLEAR
-# follows a full ramp, and SETTLED must exceed t_dis and t_out at every corner we characterise.
+# follows a whole edge, and SETTLED must exceed t_dis and t_out at every corner we characterise.
 CLEAR = 50e-12
 SETTLED = 250e-12
 
@@ -91,44 +92,52 @@ class Layout:
         return math.ceil(math.log2(abs(self.passing - self.failing) / RESOLUTION))
 
 
-def ramp(slew):
-    return deck.Point(slew, 0.0).ramp()
+def span(slew):
+    """Whole time of the input edge, in s."""
+    return input_edge.configured().length(slew)
 
 
-def pulse(low, high, start, rise, fall, width):
-    """Values of a pulse source with one edge each way."""
-    values = (low, high, start, rise, fall, width, 10 * (start + rise + width))
-    return " ".join(deck.number(value) for value in values)
+def half(slew):
+    """Time from the start of the input edge to its 50% point, in s."""
+    return input_edge.configured().until(deck.DELAY_THRESHOLD, slew)
+
+
+def reach(slew):
+    """The longer part of the edge either side of its 50% point, in s."""
+    return max(half(slew), span(slew) - half(slew))
+
+
+def clock(vdd, slew, *starts):
+    return input_edge.wave(input_edge.configured(), vdd, slew, *starts)
 
 
 def layout(check, vdd, related_slew, data_slew, settle):
     """Sources, bracket and windows of one point. Each bracket end leaves the data edge clear of what it
-    must miss, so that it passes or fails whatever the corner."""
-    r, d = ramp(related_slew), ramp(data_slew)
+    must miss, so that it passes or fails whatever the corner, and the run lasts until the latest data edge
+    has ended and settled."""
+    r, r_half = span(related_slew), half(related_slew)
     start = deck.START
-    near = d / 2 + r / 2 + CLEAR
-    far = d / 2 + r / 2 + SETTLED
+    near = reach(data_slew) + reach(related_slew) + CLEAR
+    far = reach(data_slew) + reach(related_slew) + SETTLED
+    after = max(r - r_half, far + reach(data_slew)) + settle
 
     # CLK rises; the data edge is placed around it
     if check.name in ("setup_rising_clk", "hold_rising_clk"):
-        related = start + d + r / 2 + CLEAR
-        clk = pulse(0, vdd, related - r / 2, r, r, 1.0)
+        related = start + near + half(data_slew)
         failing, passing = (-far, near) if check.setup else (-near, far)
-        return Layout(related, related, related + r / 2 + settle, failing, passing, clk)
+        return Layout(related, related, related + after, failing, passing, clock(vdd, related_slew, related - r_half))
 
     # CLK rises, Y settles high, then CLK falls near the data edge
     if check.name == "hold_falling_clk":
         window = start + r + settle
-        related = window + d + r / 2 + SETTLED
-        clk = pulse(0, vdd, start, r, r, related - r / 2 - start - r)
-        return Layout(related, window, related + r / 2 + settle, -far, near, clk)
+        related = window + far + half(data_slew)
+        return Layout(related, window, related + after, -far, near, clock(vdd, related_slew, start, related - r_half))
 
     # CLK is high long before CLKD rises from its own source
     if check.name == "setup_rising_clkd":
-        related = start + r + CLEAR + d + r / 2 + SETTLED
-        clk = pulse(0, vdd, start, r, r, 1.0)
-        clkd = pulse(0, vdd, related - r / 2, r, r, 1.0)
-        return Layout(related, related - r / 2, related + r / 2 + settle, -far, far, clk, clkd)
+        related = start + r + CLEAR + far + half(data_slew)
+        return Layout(related, related - r_half, related + after, -far, far,
+                      clock(vdd, related_slew, start), clock(vdd, related_slew, related - r_half))
 
     raise ValueError(f"unknown check {check.name!r}")
 
@@ -168,31 +177,42 @@ def points(cell):
     return [(related, data) for related in cell.constraint_slews for data in cell.constraint_slews]
 
 
-def data_start(check, times, data_ramp):
+def data_start(check, times, data_slew):
     """ngspice expression of the data edge's start for a constraint `value`."""
     sign = "-" if check.setup else "+"
-    return f"{deck.number(times.related)} {sign} value - {deck.number(data_ramp / 2)}"
+    return f"{deck.number(times.related)} {sign} value - {deck.number(half(data_slew))}"
 
 
-def trial_lines(check, vdd, times, data_ramp, suffix):
+def data_edge_lines(check, vdd, slews):
+    """The data edge at each slew as a PWL vector that starts at time 0, and a mask that is 1 on its times.
+
+    A trial moves the edge by adding its start times the mask, because alter takes a PWL's times as numbers.
+    The source holds the edge's first level until the edge starts."""
+    before, after = (vdd, 0.0) if check.data_edge == "fall" else (0.0, vdd)
+    lines = []
+    for index, slew in enumerate(slews):
+        pairs = input_edge.configured().values(0.0, slew, before, after)
+        values = " ".join(f"{deck.number(time)} {deck.number(level)}" for time, level in pairs)
+        lines.append(f"compose data_edge_{index} values {values}")
+    return lines + ["compose data_mask values " + " ".join("1 0" for _ in pairs)]
+
+
+def trial_lines(check, vdd, times, data_slew, slot, suffix):
     """One transient at the const vector value, ending with the const vector verdict."""
-    low, high = (vdd, 0.0) if check.data_edge == "fall" else (0.0, vdd)
-    levels = f"{deck.number(low)} {deck.number(high)}"
-    ramps = f"{deck.number(data_ramp)} {deck.number(data_ramp)}"
-    lines = [f"let start = {data_start(check, times, data_ramp)}",
-             f"alter @vdata[pulse] = [ {levels} $&start {ramps} 1 10 ]",
+    lines = [f"let start = {data_start(check, times, data_slew)}",
+             f"let shape = data_edge_{slot} + start * data_mask",
+             "alter @vdata[pwl] = shape",
              f"tran 1e-12 {deck.number(times.stop + deck.TAIL)} 0 {deck.number(deck.MAX_STEP)}"]
     return lines + verdict_lines(check, vdd, times, suffix) + ["destroy all"]
 
 
-def reference_lines(vdd, times, data_ramp, index):
+def reference_lines(vdd, times, index):
     """CLKD to Y rise with the data pin low throughout, for the setup against CLK."""
-    half = deck.number(deck.DELAY_THRESHOLD * vdd)
-    ramps = f"{deck.number(data_ramp)} {deck.number(data_ramp)}"
-    return [f"alter @vdata[pulse] = [ 0 0 0 {ramps} 1 10 ]",
+    level = deck.number(deck.DELAY_THRESHOLD * vdd)
+    return ["alter @vdata[pwl] = [ 0 0 1 0 ]",
             f"tran 1e-12 {deck.number(times.stop + deck.TAIL)} 0 {deck.number(deck.MAX_STEP)}",
-            f"meas tran reference_clkd_{index} when v(CLKD)={half} rise=1",
-            f"meas tran reference_y_{index} when v(Y)={half} rise=1",
+            f"meas tran reference_clkd_{index} when v(CLKD)={level} rise=1",
+            f"meas tran reference_y_{index} when v(Y)={level} rise=1",
             f"let reference_{index} = reference_y_{index} - reference_clkd_{index}",
             "destroy all"]
 
@@ -217,21 +237,21 @@ def foreseen(grid, index):
     return None
 
 
-def bracket_lines(check, vdd, times, data_ramp, index, label):
+def bracket_lines(check, vdd, times, data_slew, slot, index, label):
     """Trials at both ends of the bracket, whose verdicts stand as pass_end and fail_end."""
     lines = ["let value = passing"]
-    lines += trial_lines(check, vdd, times, data_ramp, f"{index}_{label}_pass") + [f"let pass_end_{index} = verdict"]
+    lines += trial_lines(check, vdd, times, data_slew, slot, f"{index}_{label}_pass") + [f"let pass_end_{index} = verdict"]
     lines += ["let value = failing"]
-    lines += trial_lines(check, vdd, times, data_ramp, f"{index}_{label}_fail") + [f"let fail_end_{index} = verdict"]
+    lines += trial_lines(check, vdd, times, data_slew, slot, f"{index}_{label}_fail") + [f"let fail_end_{index} = verdict"]
     return lines
 
 
-def bisection_lines(check, vdd, times, data_ramp, index, label, steps):
+def bisection_lines(check, vdd, times, data_slew, slot, index, label, steps):
     """Halvings of a proven bracket; an unproven one is left for read() to refuse."""
     lines = [f"if pass_end_{index} - fail_end_{index} gt 0.5"]
     for step in range(steps):
         lines.append("let value = (passing + failing) / 2")
-        lines += trial_lines(check, vdd, times, data_ramp, f"{index}_{label}_{step}")
+        lines += trial_lines(check, vdd, times, data_slew, slot, f"{index}_{label}_{step}")
         lines += ["if verdict gt 0.5", "let passing = value", "else", "let failing = value", "end"]
     return lines + ["end"]
 
@@ -245,14 +265,14 @@ def table_deck(cell, corner, netlists, pin, check, grid):
 
     # supply, clocks and the data pin
     lines.append(f"vdd VDD 0 {deck.number(vdd)}")
-    lines.append("vclk CLK 0 pulse(0 0 0 1e-12 1e-12 1 10)")
+    lines.append("vclk CLK 0 pwl(0 0 1 0)")
     if check.related == "CLK":
         delay_ports = read_pininfo(SCHEMATICS / "lipipe_cdly.cdl", "lipipe_cdly")
         lines += [line.replace("{vdd}", deck.number(vdd)) for line in BIAS_FIXTURE]
         lines.append("xdelay " + " ".join("0" if port == "VSS" else port for port in delay_ports) + " lipipe_cdly")
     else:
-        lines.append("vclkd CLKD 0 pulse(0 0 0 1e-12 1e-12 1 10)")
-    lines.append("vdata DATA 0 pulse(0 0 0 1e-12 1e-12 1 10)")
+        lines.append("vclkd CLKD 0 pwl(0 0 1 0)")
+    lines.append("vdata DATA 0 pwl(0 0 1 0)")
 
     # the gate, other inputs low
     nodes = {"VSS": "0", pin: "DATA"}
@@ -264,28 +284,30 @@ def table_deck(cell, corner, netlists, pin, check, grid):
     lines += ["", ".control", "save Y CLKD"]
     state = ["verdict", "value", "start", "until", "passing", "failing", "reference"]
     related_slews = sorted({related for related, _ in grid})
+    data_slews = sorted({data for _, data in grid})
     state += [f"reference_{index}" for index in range(len(related_slews))]
     for index in range(len(grid)):
         state += [f"constraint_{index}", f"pass_end_{index}", f"fail_end_{index}"]
     lines += [f"let {name} = 0" for name in state]
+    lines += data_edge_lines(check, vdd, data_slews)
 
     expected = []
     for index, (related_slew, data_slew) in enumerate(grid):
         times = layout(check, vdd, related_slew, data_slew, cell.settle_ns * 1e-9)
-        data_ramp = ramp(data_slew)
+        slot = data_slews.index(data_slew)
         lines += ["", f"* point {index}: {deck.number(related_slew)} ns on {check.related}, "
                       f"{deck.number(data_slew)} ns on {pin}",
-                  f"alter @vclk[pulse] = [ {times.clk} ]"]
+                  f"alter @vclk[pwl] = {times.clk}"]
         if times.clkd:
-            lines.append(f"alter @vclkd[pulse] = [ {times.clkd} ]")
+            lines.append(f"alter @vclkd[pwl] = {times.clkd}")
 
         # reference delay
         if check.name == "setup_rising_clk":
-            slot = related_slews.index(related_slew)
+            related_slot = related_slews.index(related_slew)
             if (related_slew, data_slew) == next(point for point in grid if point[0] == related_slew):
-                lines += reference_lines(vdd, times, data_ramp, slot)
-                expected.append(f"reference_{slot}")
-            lines.append(f"let reference = reference_{slot}")
+                lines += reference_lines(vdd, times, related_slot)
+                expected.append(f"reference_{related_slot}")
+            lines.append(f"let reference = reference_{related_slot}")
 
         # bracket ends, near the point before where there is one
         full = [f"let passing = {deck.number(times.passing)}", f"let failing = {deck.number(times.failing)}"]
@@ -300,16 +322,16 @@ def table_deck(cell, corner, netlists, pin, check, grid):
                       f"- abs({near_pass} - {deck.number(times.passing)})) / 2",
                       f"let failing = ({near_fail} + {deck.number(times.failing)} "
                       f"+ abs({near_fail} - {deck.number(times.failing)})) / 2"]
-        lines += bracket_lines(check, vdd, times, data_ramp, index, "near")
+        lines += bracket_lines(check, vdd, times, data_slew, slot, index, "near")
         if guess is not None:
             lines.append(f"if pass_end_{index} - fail_end_{index} lt 0.5")
-            lines += full + bracket_lines(check, vdd, times, data_ramp, index, "full")
-            lines += bisection_lines(check, vdd, times, data_ramp, index, "full", times.steps)
+            lines += full + bracket_lines(check, vdd, times, data_slew, slot, index, "full")
+            lines += bisection_lines(check, vdd, times, data_slew, slot, index, "full", times.steps)
             lines.append("else")
-            lines += bisection_lines(check, vdd, times, data_ramp, index, "near", NEAR_STEPS)
+            lines += bisection_lines(check, vdd, times, data_slew, slot, index, "near", NEAR_STEPS)
             lines.append("end")
         else:
-            lines += bisection_lines(check, vdd, times, data_ramp, index, "near", times.steps)
+            lines += bisection_lines(check, vdd, times, data_slew, slot, index, "near", times.steps)
         lines.append(f"let constraint_{index} = passing")
         expected += [f"constraint_{index}", f"pass_end_{index}", f"fail_end_{index}"]
 

@@ -9,6 +9,7 @@ import math
 from dataclasses import dataclass
 
 from lipipe import kit
+from lipipe.characterise.edge import configured, wave
 from lipipe.characterise.liberty import number
 
 MAX_STEP = 5e-12
@@ -30,9 +31,9 @@ class Point:
     slew: float
     load: float
 
-    def ramp(self):
-        """Full 0 to 100% time of a straight ramp whose 20 to 80% time is the slew, in s."""
-        return self.slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+    def edge_time(self):
+        """Whole time of the configured input edge whose 20 to 80% time is the slew, in s."""
+        return configured().length(self.slew)
 
 
 @dataclass(frozen=True)
@@ -44,9 +45,9 @@ class Windows:
 
 
 def windows(point, settle_ns):
-    ramp = point.ramp()
-    middle = START + ramp + settle_ns * 1e-9
-    return Windows(START, middle, middle + ramp + settle_ns * 1e-9)
+    span = point.edge_time()
+    middle = START + span + settle_ns * 1e-9
+    return Windows(START, middle, middle + span + settle_ns * 1e-9)
 
 
 def header(title, corner, netlists):
@@ -87,7 +88,7 @@ def arc_deck(cell, ports, arc, state, corner, points, netlists, max_step=MAX_STE
     for pin, level in sorted(side.items()):
         lines.append(f"v_{pin.lower()} {pin} 0 {number(vdd if level else 0)}")
     lines.append(instance(cell.name, ports, {"VSS": "0"}))
-    lines.append(f"vin {arc.related} 0 0")
+    lines.append(f"vin {arc.related} 0 pwl(0 0 1 0)")
     lines.append(f"cload {arc.output} 0 1f")
     lines += ["", ".control"]
 
@@ -96,13 +97,10 @@ def arc_deck(cell, ports, arc, state, corner, points, netlists, max_step=MAX_STE
     half = DELAY_THRESHOLD * vdd
     for index, point in enumerate(points):
         times = windows(point, cell.settle_ns)
-        ramp = point.ramp()
-        width = times.middle - times.start - ramp
         lines += [
             f"* point {index}: {number(point.slew)} ns, {number(point.load)} pF",
             f"alter cload = {number(point.load * 1e-12)}",
-            f"alter @vin[pulse] = [ 0 {number(vdd)} {number(times.start)} {number(ramp)} {number(ramp)} "
-            f"{number(width)} {number(4 * times.end)} ]",
+            f"alter @vin[pwl] = {wave(configured(), vdd, point.slew, times.start, times.middle)}",
             f"tran 1e-12 {number(times.end + TAIL)} 0 {number(max_step)}",
         ]
         for edge, begin, finish in (("rise", times.start, times.middle), ("fall", times.middle, times.end)):

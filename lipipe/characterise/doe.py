@@ -10,6 +10,7 @@ and leakage comes from one operating point a state, with NOD set where the state
 from dataclasses import dataclass
 
 from lipipe.characterise import deck, liberty
+from lipipe.characterise import edge as input_edge
 from lipipe.characterise.deck import DELAY_THRESHOLD, MAX_STEP, SLEW_HIGH, SLEW_LOW, START, TAIL, Point, number
 from lipipe.lef import read_pininfo
 
@@ -63,19 +64,14 @@ def when(state):
 # deck timing
 
 def edge_times(point, settle_ns, count=EDGES):
-    """Start of each edge and the end of the run; each edge gets its ramp and a settling time."""
-    step = point.ramp() + settle_ns * 1e-9
+    """Start of each edge and the end of the run; each edge gets its whole time and a settling time."""
+    step = point.edge_time() + settle_ns * 1e-9
     return [START + k * step for k in range(count + 1)]
 
 
-def wave(vdd, ramp, *edges):
-    """PWL source values that start low and toggle at each edge time, with ramps of the given length."""
-    values, level = ["0", "0"], 0
-    for time in edges:
-        values += [number(time), number(level * vdd)]
-        level = 1 - level
-        values += [number(time + ramp), number(level * vdd)]
-    return "[ " + " ".join(values) + " ]"
+def wave(vdd, slew, *edges):
+    """PWL source values that start low and toggle at each edge time, with the configured input edge."""
+    return input_edge.wave(input_edge.configured(), vdd, slew, *edges)
 
 
 LOW = "[ 0 0 1 0 ]"
@@ -132,15 +128,14 @@ def clkd_deck(cell, ports, fall_state, corner, points, netlists):
     expected = []
     for index, point in enumerate(points):
         times = edge_times(point, cell.settle_ns)
-        ramp = point.ramp()
         clock_high = fall_state == "clock_high"
-        clock = wave(vdd, ramp, times[0]) if clock_high else wave(vdd, ramp, times[0], times[2])
+        clock = wave(vdd, point.slew, times[0]) if clock_high else wave(vdd, point.slew, times[0], times[2])
         lines += [f"* point {index}: {number(point.slew)} ns, {number(point.load)} pF",
                   f"alter cload = {number(point.load * 1e-12)}",
                   f"alter @v_clk[pwl] = {clock}",
-                  f"alter @v_clkd[pwl] = {wave(vdd, ramp, times[1], times[4])}"]
+                  f"alter @v_clkd[pwl] = {wave(vdd, point.slew, times[1], times[4])}"]
         for pin in cell.inputs:
-            data = wave(vdd, ramp, times[3]) if fall_state == "inputs_high" else LOW
+            data = wave(vdd, point.slew, times[3]) if fall_state == "inputs_high" else LOW
             lines.append(f"alter @v_{pin.lower()}[pwl] = {data}")
         lines.append(transient(times[5]))
 
@@ -173,12 +168,11 @@ def discharged_deck(cell, ports, corner, slews, netlists):
     for index, slew in enumerate(slews):
         point = Point(slew, cell.middle[1])
         times = edge_times(point, cell.settle_ns)
-        ramp = point.ramp()
         lines += [f"* slew {index}: {number(slew)} ns",
                   f"alter cload = {number(point.load * 1e-12)}",
                   f"alter @v_{first.lower()}[pwl] = [ 0 {number(vdd)} 1 {number(vdd)} ]",
-                  f"alter @v_clk[pwl] = {wave(vdd, ramp, times[0], times[2])}",
-                  f"alter @v_clkd[pwl] = {wave(vdd, ramp, times[1], times[4])}",
+                  f"alter @v_clk[pwl] = {wave(vdd, point.slew, times[0], times[2])}",
+                  f"alter @v_clkd[pwl] = {wave(vdd, point.slew, times[1], times[4])}",
                   transient(times[5])]
         for edge, begin, finish in (("rise", times[1], times[2]), ("fall", times[4], times[5])):
             names, measures = charge_measures(index, edge, begin, finish, "v_clkd")
@@ -203,7 +197,6 @@ def late_deck(cell, ports, related, pin, corner, points, netlists):
     expected = []
     for index, point in enumerate(points):
         times = edge_times(point, cell.settle_ns, count=3)
-        ramp = point.ramp()
         if related == "CLK":
             order = {"CLKD": times[0], pin: times[1], "CLK": times[2]}
         else:
@@ -211,7 +204,7 @@ def late_deck(cell, ports, related, pin, corner, points, netlists):
         lines += [f"* point {index}: {number(point.slew)} ns, {number(point.load)} pF",
                   f"alter cload = {number(point.load * 1e-12)}"]
         for name in (*cell.inputs, *CLOCKS):
-            values = wave(vdd, ramp, order[name]) if name in order else LOW
+            values = wave(vdd, point.slew, order[name]) if name in order else LOW
             lines.append(f"alter @v_{name.lower()}[pwl] = {values}")
         lines.append(transient(times[3]))
         names, measures = edge_measures(index, "fall", related, "Y", "rise", "fall", times[2], times[3], vdd,
@@ -233,10 +226,9 @@ def input_deck(cell, ports, pin, corner, slews, netlists):
     for index, slew in enumerate(slews):
         point = Point(slew, 0.0)
         times = edge_times(point, cell.settle_ns, count=4)
-        ramp = point.ramp()
         lines += [f"* slew {index}: {number(slew)} ns",
-                  f"alter @v_{pin.lower()}[pwl] = {wave(vdd, ramp, times[0], times[1], times[3])}",
-                  f"alter @v_clk[pwl] = {wave(vdd, ramp, times[2])}",
+                  f"alter @v_{pin.lower()}[pwl] = {wave(vdd, point.slew, times[0], times[1], times[3])}",
+                  f"alter @v_clk[pwl] = {wave(vdd, point.slew, times[2])}",
                   transient(times[4])]
         for edge, begin, finish in (("rise", times[0], times[1]), ("fall", times[1], times[2]),
                                     ("evaluation", times[3], times[4])):

@@ -17,7 +17,8 @@ import time
 
 from lipipe import kit
 from lipipe.characterise import corners as corner_list
-from lipipe.characterise import liberty, measure, ngspice
+from lipipe.characterise import deck, liberty, measure, ngspice
+from lipipe.characterise.deck import Point
 from lipipe.characterise.library import Arc, TimedCell
 from lipipe.characterise.liberty import number
 from lipipe.characterise.run import CellRun, CharacteriseError, Job, netlist, run_jobs
@@ -37,6 +38,11 @@ ENERGY_BENCH = ROOT / "benches" / "energy_nor4.sp"
 ENERGY_NETLISTS = ("lipipe_bias", "lipipe_cdly", DOE_CELL, KIT_CELL_NAME)
 ENERGY_FIGURES = ("doe_supply_fj", "doe_supply_early_fj", "doe_supply_late_fj", "kit_supply_fj", "dly_supply_fj",
                   "bias_power_uw", "clk_doe_fj", "clk_dly_fj", "clkd_doe_fj", "a_doe_fj", "a_kit_fj")
+
+# A point of the kit's 7 x 7 grid inside ours. Our characteriser run there on the kit's CDL must give the
+# kit's Liberty within these shares, or our decks do not measure what the kit's tables mean.
+GRID_POINT = Point(0.0966, 0.0234)
+GRID_TOLERANCE = {"tt": 0.03, "ss": 0.05}
 
 # The comparison stays at tt and ss, the limits file's corners, although the configuration adds ff,
 # because its table, document and tests are written for these two.
@@ -150,6 +156,55 @@ def characterise_kit_cell(out_dir, netlist_dir, run_dir, workers, corners):
         path.write_text(text)
         written[run.corner.name] = path
     return written
+
+
+# the kit's grid point
+
+def cdl_netlist(folder, cell=KIT_CELL_NAME, cdl=None):
+    """The cell's subcircuit from the kit's CDL, written where ngspice can read it.
+
+    The CDL names the kit's transistors as M devices, while the kit's ngspice models are subcircuits, so each M
+    line becomes an instance. Nothing else is changed."""
+    cdl = pathlib.Path(cdl) if cdl else kit.kit_file(KIT_CDL)
+    match = re.search(rf"^\.SUBCKT\s+{cell}\s.*?^\.ENDS", cdl.read_text(), re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise ReferenceRunError(f"{cdl} has no .SUBCKT {cell}")
+    text = re.sub(r"^M", "X", match.group(0), flags=re.MULTILINE)
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{cell}.cdl.spice"
+    path.write_text(text + "\n")
+    return path
+
+
+# Liberty tables by the edge of our deck's input: a rising A gives Y's fall
+GRID_TABLES = {"delay_rise_0": "cell_fall", "slew_rise_0": "fall_transition",
+               "delay_fall_0": "cell_rise", "slew_fall_0": "rise_transition"}
+
+
+def grid_point_job(corner, netlist_path, label):
+    """Our arc deck of A at the kit's grid point, on one netlist of the kit cell."""
+    arc = KIT_CELL.arcs[0]
+    ports = list(kit_ports(netlist_path))
+    text, expected = deck.arc_deck(KIT_CELL, ports, arc, arc.side_states[0], corner, [GRID_POINT], [netlist_path])
+    return Job(f"{corner.name}/grid_{label}", text, expected)
+
+
+def grid_point_figures(figures):
+    """The four figures of a grid point job, in ps by Liberty table."""
+    missing = [name for name in GRID_TABLES if name not in figures]
+    if missing:
+        raise ReferenceRunError(f"the grid point run printed no {', '.join(missing)}")
+    return {table: figures[name] * 1e12 for name, table in GRID_TABLES.items()}
+
+
+def grid_misfits(ours, kits, tolerance):
+    """The tables whose figure lies further than tolerance, as a share, from the kit's."""
+    missing = [table for table in GRID_TABLES.values() if table not in ours or table not in kits]
+    if missing:
+        raise ReferenceRunError(f"no figure for {', '.join(missing)}")
+    return [f"{table} {ours[table]:.4g} ps against the kit's {kits[table]:.4g} ps"
+            for table in GRID_TABLES.values() if abs(ours[table] / kits[table] - 1) > tolerance]
 
 
 # benches
@@ -287,7 +342,11 @@ def run_reference(out_dir=BUILD, netlist_dir=BUILD / "extracted", workers=2, cor
     libraries = characterise_kit_cell(out_dir, netlist_dir, out_dir / "runs", workers, corners)
     characterised = time.monotonic() - start
 
-    jobs = [job for corner in corners for job in (energy_job(corner, netlist_dir), leakage_job(corner, netlist_dir))]
+    cdl = cdl_netlist(out_dir / "cdl")
+    jobs = [job for corner in corners for job in (energy_job(corner, netlist_dir), leakage_job(corner, netlist_dir),
+                                                  grid_point_job(corner, cdl, "cdl"),
+                                                  grid_point_job(corner, netlist(netlist_dir, KIT_CELL_NAME),
+                                                                 "extracted"))]
     results = run_jobs(jobs, out_dir / "runs", workers)
     figures = {}
     for corner in corners:
@@ -296,6 +355,8 @@ def run_reference(out_dir=BUILD, netlist_dir=BUILD / "extracted", workers=2, cor
         check_states(results[f"{corner.name}/leakage"], corner.vdd, f"{corner.name}/leakage")
         figures[corner.name] = {"energy": {name: energy[name] for name in ENERGY_FIGURES},
                                 "leakage": results[f"{corner.name}/leakage"],
+                                "grid_point": {label: grid_point_figures(results[f"{corner.name}/grid_{label}"])
+                                               for label in ("cdl", "extracted")},
                                 "liberty": str(libraries[corner.name].relative_to(out_dir))}
 
     record = {"generator": "python -m lipipe.characterise.reference", "run": run_label(), "workers": workers,

@@ -1,0 +1,3 @@
+# a waveform that is no list of pairs
+[models]
+waveform = "kit driver"

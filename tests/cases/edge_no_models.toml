@@ -1,0 +1,2 @@
+# a configuration without [models]
+name = "lipipe"
