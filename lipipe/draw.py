@@ -125,9 +125,18 @@ class Canvas:
                  x + half + r.via2_metal2_enclosure, y + half + r.via2_metal2_endcap)
 
     def bias_pin(self, net, x, y):
-        """Connects Metal1 at (x, y) to the net's Metal3 track, which spans the cell."""
+        """Connects Metal1 at (x, y) to the net's Metal3 track, which spans the cell but its edges."""
         r = self.rules
         track = template.bias_track_y(net)
+
+        # The pin stops half a Metal3 space short of each cell edge. Pins that ran to the edge
+        # touched those of an abutting cell, and the detailed router then left some of them
+        # unreached (DRT-0206). The gap also keeps two abutting cells on other bias nets apart.
+        inset = round(math.ceil(r.metal3_space / 2 / r.grid - 1e-9) * r.grid, 4)
+        reach = r.via2_size / 2 + r.via2_metal3_endcap
+        if round(x - reach, 4) < inset or round(x + reach, 4) > round(self.width - inset, 4):
+            raise ValueError(f"{net} Via2 at x = {x} um needs Metal3 within {inset} um of the cell edge")
+
         self.via1(x, y)
         self.via2(x, track)
         low, high = sorted((y, track))
@@ -137,7 +146,7 @@ class Canvas:
         half = max(r.metal2_width / 2, r.metal2_area / (high - low) / 2)
         half = math.ceil(half / r.grid - 1e-9) * r.grid
         self.box("Metal2", x - half, low, x + half, high)
-        self.pin(net, "Metal3", 0, track - r.metal3_width / 2, self.width, track + r.metal3_width / 2)
+        self.pin(net, "Metal3", inset, track - r.metal3_width / 2, self.width - inset, track + r.metal3_width / 2)
 
     # devices
 

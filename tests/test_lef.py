@@ -11,7 +11,7 @@ from lipipe import cells, kit, template
 from lipipe.draw import Canvas
 from lipipe.lef import (Antenna, LefError, abstract, antenna_areas, covers_track, off_track,
                         read_pininfo, write_lef)
-from lipipe.rules import layers
+from lipipe.rules import layers, rules
 
 METALS = ("Metal1", "Metal2", "Metal3")
 
@@ -216,8 +216,27 @@ def test_rails_and_bias_tracks(lefs, name):
         shapes = macro.pins[net]["shapes"]
         assert {layer for layer, _, _ in shapes} == {"Metal3"}
         bbox = region(shapes).bbox()
-        assert (microns(bbox.left), microns(bbox.right)) == (0, width)
         assert microns(bbox.center().y) == template.bias_track_y(net)
+
+        # abutting cells leave just a Metal3 space between their pins
+        inset = microns(bbox.left)
+        assert round(width - microns(bbox.right), 3) == inset
+        space, grid = rules().metal3_space, rules().grid
+        assert 2 * inset >= space - 1e-9
+        assert 2 * (inset - grid) < space - 1e-9
+
+
+@pytest.mark.parametrize("x, fits", [(0.25, True), (0.245, False), (1.19, True), (1.195, False)])
+def test_bias_via_clear_of_the_pin_ends(x, fits):
+    """A Via2 needs its Metal3 end cap inside the pin, 0.25 um from either edge of a 1.44 um cell."""
+    r = rules()
+    assert round(r.metal3_space / 2 + r.via2_size / 2 + r.via2_metal3_endcap, 3) == 0.25
+    canvas = Canvas(TINY, 1.44)
+    if fits:
+        canvas.bias_pin("VBN", x, 1.20)
+    else:
+        with pytest.raises(ValueError, match="VBN Via2 at x"):
+            canvas.bias_pin("VBN", x, 1.20)
 
 
 # obstructions
