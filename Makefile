@@ -80,7 +80,7 @@ views: $(LEF) $(LIB) $(VERILOG)
 	cp build/verilog/*.v verilog/
 
 # placed and routed block
-# ORFS writes the results to build/block/results/ihp-sg13g2/cdly_line/base.
+# ORFS writes the results to build/block/results/ihp-sg13g2/pin_access/base.
 BLOCK_CONFIG := block/config.mk
 BLOCK := build/block/.done
 

@@ -1,6 +1,6 @@
 # ORFS configuration of the lipipe block, read from the repository's root
 
-export DESIGN_NAME ?= cdly_line
+export DESIGN_NAME ?= pin_access
 export PLATFORM = ihp-sg13g2
 
 # netlist and constraints
@@ -30,13 +30,13 @@ export DIE_AREA = 0 0 145.92 147.42
 export CORE_AREA = 22.56 22.68 123.36 124.74
 export MAKE_TRACKS = block/tracks.tcl
 export PRE_FLOORPLAN_TCL = block/preserve.tcl
-export POST_FLOORPLAN_TCL = block/check_grid.tcl
+
+# The table is read after the floorplan rather than through FOOTPRINT_TCL, because that hook
+# makes the platform skip pin placement and load its pad cells.
+export LIPIPE_PLACEMENT = block/$(DESIGN_NAME).place
+export POST_FLOORPLAN_TCL = block/floorplan.tcl
 
 # placement
-# Cells are kept one site apart. When delay cells abutted, their full-width VBN and VBP pins
-# touched at the cell edges and the detailed router stopped with DRT-0206 on both nets.
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export DONT_BUFFER_PORTS = 1
 
 # routing

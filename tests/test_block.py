@@ -115,3 +115,86 @@ def test_unset_table_fails(tmp_path):
     code, output, _ = place(tmp_path, None)
     assert code != 0
     assert "LIPIPE_PLACEMENT names no file" in output
+
+
+# pin access report
+
+REPORT = ROOT / "block" / "report_access.tcl"
+
+# two rows of 25 sites with the block's tracks, routed on one thread
+ROUTE = """\
+read_lef {tech}
+read_lef {cells}
+read_lef {cdly}
+read_verilog {verilog}
+link_design report_tiny
+initialize_floorplan -die_area {{0 0 16.8 15.12}} -core_area {{2.4 3.78 14.4 11.34}} -site CoreSite
+source {tracks}
+source {placement}
+place_pins -hor_layers Metal3 -ver_layers Metal2
+set_routing_layers -signal Metal2-Metal5
+global_route
+set_thread_count 1
+detailed_route -verbose 0
+write_db {odb}
+"""
+
+
+def openroad_run(script, env=None):
+    openroad = shutil.which("openroad")
+    assert openroad, "openroad is not on the PATH"
+    run = subprocess.run([openroad, "-exit", "-no_init", "-no_splash", str(script)], env=env,
+                         capture_output=True, text=True, timeout=300)
+    return run.returncode, run.stdout + run.stderr
+
+
+@pytest.fixture(scope="module")
+def routed(tmp_path_factory):
+    """The four delay cells of report_tiny.v placed by their table and routed once."""
+    folder = tmp_path_factory.mktemp("routed")
+    lef = kit.kit_root() / "libs.ref" / "sg13g2_stdcell" / "lef"
+    odb = folder / "report_tiny.odb"
+    script = folder / "route.tcl"
+    script.write_text(ROUTE.format(
+        tech=lef / "sg13g2_tech.lef", cells=lef / "sg13g2_stdcell.lef", cdly=ROOT / "lef" / "lipipe_cdly.lef",
+        verilog=CASES / "report_tiny.v", tracks=ROOT / "block" / "tracks.tcl", placement=PLACEMENT, odb=odb))
+    env = dict(os.environ, LIPIPE_PLACEMENT=str(CASES / "report_tiny.place"))
+    code, output = openroad_run(script, env)
+    assert code == 0 and odb.is_file(), output
+    return odb
+
+
+def report(tmp_path, odb, change=""):
+    """Runs the report on the routed database after a change made in Tcl."""
+    script = tmp_path / "report.tcl"
+    script.write_text(f"read_db {odb}\nset block [ord::get_db_block]\n{change}\nsource {REPORT}\n")
+    return openroad_run(script)
+
+
+def test_report_lists_every_pin(tmp_path, routed):
+    code, output = report(tmp_path, routed)
+    assert code == 0, output
+    lines = re.findall(r"pin access: (delay_\d) +lipipe_cdly +(\w+) +(\w+) +\S+ +(\d+) access points", output)
+    assert len(lines) == 16
+    assert {orient for _, orient, _, _ in lines} == {"R0", "MY", "MX", "R180"}
+    assert all(int(count) > 0 for *_, count in lines)
+    total = sum(int(count) for *_, count in lines)
+    assert f"pin access: 4 lipipe instances, 16 signal pins, {total} access points, 0 faults" in output
+
+
+@pytest.mark.parametrize("change, message", [
+    ("[$block findInst delay_2] setPinAccessIdx 9", "delay_2/CLKD has no access point"),
+    ("[[$block findInst delay_2] findITerm CLK] clearPrefAccessPoints", "delay_2/CLK has no preferred access point"),
+    ("[[$block findInst delay_3] findITerm CLK] disconnect", "delay_3/CLK is on no net"),
+    ("odb::dbWire_destroy [[$block findNet clkd_1] getWire]", "delay_1/CLKD is on clkd_1, which has no routed wire"),
+    ("set inst [$block findInst delay_4]\n$inst setPlacementStatus PLACED\n$inst setOrient MX",
+     "lipipe_cdly stands in no R180 instance"),
+    ("set inst [$block findInst delay_1]\n$inst setPlacementStatus PLACED\nlassign [$inst getLocation] x y\n"
+     "$inst setLocation $x [expr {$y + 100}]", "delay_1/VBN is reached off the Metal3 tracks"),
+    ("odb::dbTrackGrid_destroy [$block findTrackGrid [[ord::get_db_tech] findLayer Metal3]]",
+     "pin access: no Metal3 track grid"),
+])
+def test_report_fails(tmp_path, routed, change, message):
+    code, output = report(tmp_path, routed, change)
+    assert code != 0
+    assert message in output, output
