@@ -273,5 +273,6 @@ others are still to be taken up with the repairs of the DOE gates.
        and flip sees the same tracks inside a cell.
      - The router's pin access alone, run on the placed ``cdly_line`` with both gates moved to an unflipped and a
        flipped row, mirrored and not, at two places each: all eight passed, and all eight failed before.
-       ``test_clkd_landing_clear_of_other_pins`` in ``tests/test_cells.py`` checks the landing, and ``cdly_line``
-       routes with no violation. The routed block with every row cell in all four orientations is not built yet.
+       ``test_clkd_landing_clear_of_other_pins`` in ``tests/test_cells.py`` checks the landing. The block
+       ``pin_access`` routes each DOE gate in R0, MY, MX and R180 with no violation, and ``block/report_access.tcl``
+       fails the flow on a pin without an access point (``block/README.md``).

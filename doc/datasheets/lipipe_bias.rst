@@ -100,9 +100,11 @@ NMOS and PMOS straps across the band. The replica's gates are contacted on the l
 Metal1 wire that rises through the open column of the PMOS row. The VBN gates are contacted on the low track, and
 the three PMOS gates, all on VBP, are joined by a poly bar above their row, next to the well tap.
 
-VBN and VBP run across the full width on Metal3 tracks 3 and 6 of the row's 0.42 µm grid (y = 1.26 and 2.52 µm),
+VBN and VBP run across the cell on Metal3 tracks 3 and 6 of the row's 0.42 µm grid (y = 1.26 and 2.52 µm),
 the tracks on which every ``lipipe_cdly`` takes them. The two tracks are symmetric about the middle of the row, so a
-flipped row swaps them onto each other's track and both stay on the grid. The LEF gives each output the diffusion
+flipped row swaps them onto each other's track and both stay on the grid. Both pins stop 0.105 µm short of each
+cell edge, half the Metal3 space, so that the pins of two abutting cells stay one space apart and the router reaches
+each of them. The LEF gives each output the diffusion
 area of the drains on it, 0.7276 µm² on VBN (MND and MPM) and 0.4828 µm² on VBP (MPD and MNRA), on Metal1 to
 Metal3, so that OpenROAD's antenna check counts the diffusion on the two longest nets of a block.
 

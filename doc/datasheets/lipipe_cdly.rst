@@ -93,10 +93,10 @@ restoring finger, and a poly bar under the CLKD column joins the second. No Meta
      - Metal1 on the output straps, with a tab on the low track over the nearest Metal2 track
      - diffusion 0.7068, drains of MNR1 and MPR1
    * - VBN
-     - Metal3 track 3 of the row (y = 1.26 µm), full width
+     - Metal3 track 3 of the row (y = 1.26 µm), across the cell but 0.105 µm at each edge
      - gate 0.888 on Metal1 to Metal3, MNS1
    * - VBP
-     - Metal3 track 6 of the row (y = 2.52 µm), full width
+     - Metal3 track 6 of the row (y = 2.52 µm), across the cell but 0.105 µm at each edge
      - gate 0.5824 on Metal1 to Metal3, MPS1
 
 ``test_delay_cell_gate_areas_by_hand`` in ``tests/test_lef.py`` compares the gate areas with a count from the
