@@ -250,8 +250,8 @@ Review of the DOE gates
 -----------------------
 
 The DOE gates, their Liberty and the redrawn delay cell were checked by runs made outside the project on commit
-195f15e. One of its findings had to be mended before the delay cell's redesign could route, and it is kept here. The
-others are still to be taken up with the repairs of the DOE gates.
+195f15e. E1 had to be mended before the delay cell's redesign could route. E2 to E4 were taken up with the repairs
+of the DOE gates. E5 concerns the chain's speed and comes with the chain experiment.
 
 .. list-table::
    :header-rows: 1
@@ -276,3 +276,38 @@ others are still to be taken up with the repairs of the DOE gates.
        ``test_clkd_landing_clear_of_other_pins`` in ``tests/test_cells.py`` checks the landing. The block
        ``pin_access`` routes each DOE gate in R0, MY, MX and R180 with no violation, and ``block/report_access.tcl``
        fails the flow on a pin without an access point (``block/README.md``).
+   * - E2
+     - All pairs of our four cells abut clean in the kit's DRC deck, yet the block kept one site of padding around
+       every cell, because abutting delay cells had once stopped the detailed router with DRT-0206 on VBN and VBP.
+     - Moderate
+     - The padding is gone. Without it the router stopped again, on the bias nets of four abutting delay cells, and
+       named the middle two as not reached. The full-width VBN and VBP pins of abutting cells touched. The pins of
+       ``lipipe_bias`` and ``lipipe_cdly`` now stop 0.105 um, half a Metal3 space, short of each cell edge, so the
+       router reaches each pin on its own and two abutting cells on different bias nets cannot short.
+     - The block ``pin_access`` places delay cells against each other edge to edge in all four ways and lets the
+       flow abut others, and routes with no violation (``block/README.md``, run on commit af1a496). The sign-off's
+       abutment check covers every pair of our cells. ``tests/test_lef.py`` checks the pins' ends.
+   * - E3
+     - Every ngspice job stopped after 300 s (60 s in the hand calculation, 600 s in the setup bench), which fails a
+       correct run on a loaded machine.
+     - Moderate
+     - No job has a limit in seconds. The run fails on ngspice's exit status and on ngspice's own messages of a
+       failed analysis, which ngspice can print while still exiting with 0. CI's own limit bounds the whole run.
+       Note that an ``op`` on a circuit with no operating point at all can keep ngspice in its transient operating
+       point search. A comparator loop around an RC ran for 10 minutes in an ``op`` until we stopped it, while the
+       same loop in a ``tran`` failed at once. Such a deck is bounded only by CI's limit.
+     - ``tests/test_ngspice.py`` runs a deck whose transient cannot converge and a garbled deck, and both fail with
+       ngspice's message.
+   * - E4
+     - At the kit's grid point of 0.0966 ns and 23.4 fF at ``tt``, ``sg13g2_nor4_1`` on its CDL fell in 117.6 ps with
+       our straight ramp and in 133.4 ps with the edge of two kit inverters, against 132.1 ps in the kit's Liberty.
+       A block that mixes our cells with the kit's was off by up to 13% on falling edges.
+     - Moderate
+     - Every characterisation deck drives its pins with one edge, the mean of the rising and falling output of two
+       kit ``sg13g2_inv_1`` with 23.4 fF on the second, in units of its 20% to 80% time. The same edge is the
+       ``waveform`` under ``[models]`` in ``signoff/lipipe.toml``, so the arcs check simulates with it. The Liberty
+       files were made again with it.
+     - ``test_kit_grid_point_on_its_cdl_matches_its_liberty`` in ``tests/test_compare.py`` runs our arc deck on the
+       kit's CDL at that point and holds all four figures to 3% of the kit's at ``tt`` and 5% at ``ss``.
+       ``tests/test_edge.py`` simulates the inverter pair again and compares it with the configured edge. *DOE NOR4
+       against sg13g2_nor4_1* gives the figures on the CDL and on our extraction of the kit cell.

@@ -451,9 +451,13 @@ def document(entries, record):
               "libraries. The CDL figures must lie within "
               + " and ".join(f"{share * 100:g}% of the kit's at {corner}"
                              for corner, share in reference.GRID_TOLERANCE.items())
-              + ", which tests/test_compare.py checks. The last column is what our extraction changes against the "
-              "CDL, which holds no wiring and is the netlist the kit's tables most likely come from. The tables "
-              "above compare both gates on their extractions.", ""]
+              + ", which tests/test_compare.py checks. The last column is what our extraction of the kit's layout "
+              "changes against the CDL. The extraction gives a drain that two transistors share its shared area, "
+              "where the CDL counts a whole drain for each transistor, so Y and the nodes of the PMOS stack carry "
+              "less junction capacitance (Y's four NMOS drains have 0.56 um² of diffusion in the extraction and "
+              "1.01 um² in the kit's SPICE netlist). That outweighs the wiring. Note that the tables above compare "
+              "both gates on their extractions, where the kit cell's delays are shorter than in the kit's own "
+              "Liberty by about the last column's share.", ""]
     rows = []
     for name in names:
         for label, kits, cdl, extracted, cdl_difference, extracted_difference in entries["kit"][name]:

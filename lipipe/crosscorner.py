@@ -50,7 +50,7 @@ POSITIVE = ("dclk_rise_ps", "dclk_fall_ps", "tdis_ps")
 # files whose change makes the report stale
 GENERATORS = {"lipipe_bias": "lipipe/cells/bias.py", "lipipe_cdly": "lipipe/cells/cdly.py",
               "lipipe_doenor4_1": "lipipe/cells/doenor.py"}
-SHARED_SOURCES = ("lipipe/rows.py", "lipipe/template.py")
+SHARED_SOURCES = ("lipipe/rows.py", "lipipe/template.py", "lipipe/draw.py", "lipipe/rules.py", "lipipe/schematic.py")
 SOURCES = (tuple(f"cells/{cell}.cdl" for cell in CELLS) + tuple(GENERATORS[cell] for cell in CELLS) + SHARED_SOURCES
            + ("benches/dclk_margin.sp", "lipipe/crosscorner.py"))
 

@@ -14,7 +14,7 @@ module lipipe_cdly (CLK, VBN, VBP, CLKD);
 
 	specify
 		// 0.08 ns input transition, 5 fF load
-		(CLK => CLKD) = (0.07488:0.1015:0.15, 0.07796:0.1078:0.1557);
+		(CLK => CLKD) = (0.07874:0.1097:0.1619, 0.08201:0.1161:0.1673);
 	endspecify
 
 endmodule

@@ -39,21 +39,21 @@ module lipipe_doenor2_1 (A, B, CLK, CLKD, Y);
 
 	specify
 		// 0.08 ns input transition, 5 fF load
-		(CLKD => Y) = (0.06822:0.09443:0.1363, 0.06118:0.08472:0.1185);
+		(CLKD => Y) = (0.06948:0.09827:0.144, 0.06244:0.08882:0.1271);
 
 		// late arcs, which only pull Y down
-		(A => Y) = (0.1017:0.1407:0.2098);
-		(B => Y) = (0.102:0.1412:0.2105);
-		(CLK => Y) = (0.09532:0.1382:0.2116);
+		(A => Y) = (0.1057:0.1486:0.2215);
+		(B => Y) = (0.106:0.1491:0.2223);
+		(CLK => Y) = (0.0965:0.1411:0.2168);
 
 		// limits at 0.08 ns on clock and input
 		// A rising input is held against CLK and set up against CLKD, so those two stand alone.
-		$setuphold (posedge CLK, negedge A, -0.05432:-0.07208:-0.09375, 0.0987:0.1263:0.1678);
-		$hold (negedge CLK, posedge A, -0.06271:-0.0838:-0.1142);
-		$setup (posedge A, posedge CLKD, 0.0025:-0.004375:-0.01042);
-		$setuphold (posedge CLK, negedge B, -0.05352:-0.07122:-0.09336, 0.09779:0.1243:0.1675);
-		$hold (negedge CLK, posedge B, -0.06348:-0.08561:-0.1144);
-		$setup (posedge B, posedge CLKD, 0.001497:-0.002995:-0.01048);
+		$setuphold (posedge CLK, negedge A, -0.05306:-0.07175:-0.09341, 0.09742:0.1261:0.1723);
+		$hold (negedge CLK, posedge A, -0.06237:-0.08739:-0.1183);
+		$setup (posedge A, posedge CLKD, 0.003357:-0.001921:-0.01134);
+		$setuphold (posedge CLK, negedge B, -0.05199:-0.07046:-0.09261, 0.09631:0.1259:0.172);
+		$hold (negedge CLK, posedge B, -0.06307:-0.08707:-0.1203);
+		$setup (posedge B, posedge CLKD, 0.002237:-0.002237:-0.01007);
 	endspecify
 
 endmodule

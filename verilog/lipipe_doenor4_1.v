@@ -39,29 +39,29 @@ module lipipe_doenor4_1 (A, B, C, D, CLK, CLKD, Y);
 
 	specify
 		// 0.08 ns input transition, 5 fF load
-		(CLKD => Y) = (0.06849:0.09499:0.1375, 0.06124:0.0848:0.1186);
+		(CLKD => Y) = (0.06975:0.09878:0.145, 0.06251:0.08892:0.1273);
 
 		// late arcs, which only pull Y down
-		(A => Y) = (0.1071:0.1485:0.2235);
-		(B => Y) = (0.1072:0.1487:0.2238);
-		(C => Y) = (0.1072:0.1487:0.2238);
-		(D => Y) = (0.1074:0.149:0.2242);
-		(CLK => Y) = (0.1022:0.1478:0.2265);
+		(A => Y) = (0.1121:0.1576:0.2358);
+		(B => Y) = (0.1122:0.1578:0.2362);
+		(C => Y) = (0.1122:0.1578:0.2362);
+		(D => Y) = (0.1124:0.1581:0.2366);
+		(CLK => Y) = (0.1038:0.1513:0.2324);
 
 		// limits at 0.08 ns on clock and input
 		// A rising input is held against CLK and set up against CLKD, so those two stand alone.
-		$setuphold (posedge CLK, negedge A, -0.0575:-0.07714:-0.09823, 0.1045:0.1341:0.182);
-		$hold (negedge CLK, posedge A, -0.06719:-0.09089:-0.1227);
-		$setup (posedge A, posedge CLKD, 0.003542:-0.001458:-0.008333);
-		$setuphold (posedge CLK, negedge B, -0.05794:-0.07676:-0.09889, 0.1044:0.1343:0.1808);
-		$hold (negedge CLK, posedge B, -0.0668:-0.09115:-0.1232);
-		$setup (posedge B, posedge CLKD, 0.004492:-0.001497:-0.007487);
-		$setuphold (posedge CLK, negedge C, -0.05794:-0.07676:-0.09889, 0.1044:0.1343:0.1808);
-		$hold (negedge CLK, posedge C, -0.0668:-0.09115:-0.1232);
-		$setup (posedge C, posedge CLKD, 0.004492:-0.001497:-0.007487);
-		$setuphold (posedge CLK, negedge D, -0.05794:-0.07565:-0.09779, 0.1044:0.1332:0.1797);
-		$hold (negedge CLK, posedge D, -0.0668:-0.09115:-0.1232);
-		$setup (posedge D, posedge CLKD, 0.004492:-0.001497:-0.007487);
+		$setuphold (posedge CLK, negedge A, -0.05642:-0.07698:-0.1001, 0.1038:0.1354:0.1861);
+		$hold (negedge CLK, posedge A, -0.06722:-0.09185:-0.1291);
+		$setup (posedge A, posedge CLKD, 0.005232:0.001088:-0.007198);
+		$setuphold (posedge CLK, negedge B, -0.05753:-0.07599:-0.09815, 0.1037:0.1351:0.1868);
+		$hold (negedge CLK, posedge B, -0.06676:-0.09261:-0.1295);
+		$setup (posedge B, posedge CLKD, 0.005593:0:-0.006712);
+		$setuphold (posedge CLK, negedge C, -0.05753:-0.07599:-0.09815, 0.1037:0.1351:0.1868);
+		$hold (negedge CLK, posedge C, -0.06676:-0.09261:-0.1295);
+		$setup (posedge C, posedge CLKD, 0.005593:0:-0.006712);
+		$setuphold (posedge CLK, negedge D, -0.05568:-0.07599:-0.09815, 0.1037:0.1351:0.1849);
+		$hold (negedge CLK, posedge D, -0.06676:-0.09261:-0.1295);
+		$setup (posedge D, posedge CLKD, 0.005593:0.001119:-0.005593);
 	endspecify
 
 endmodule

@@ -76,6 +76,13 @@ Layouts are built into `build/gds/` and never committed. After a cell changes, `
 in `lef/`, the Liberty in `lib/` and the Verilog in `verilog/`. The sign-off compares each of them with the views of
 a clean build, so a stale view fails.
 
+The Liberty tables are made with the kit's thresholds and with an input edge shaped like a kit driver's, as the
+kit's own tables are. The edge is the mean of the rising and falling output of two `sg13g2_inv_1`, written as time
+and share of swing under `[models]` in `signoff/lipipe.toml`, where the sign-off's arcs check reads it too. At a
+point of the kit's grid our characteriser gives the kit's own figures for `sg13g2_nor4_1` within 3% at `tt`, so
+timing that mixes our cells with the kit's is read on one footing. `python -m lipipe.characterise.edge` simulates the
+inverter pair and prints the line, and a test compares it with the configured edge.
+
 ## What the generator stack could and could not express
 
 The generator stack we started from is PDKMaster, c4m-flexcell and c4m-pdk-ihpsg13g2. An earlier probe, made before
