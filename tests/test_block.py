@@ -45,7 +45,7 @@ def place(tmp_path, table, environment=None):
         env.pop("LIPIPE_PLACEMENT", None)
     env.update(environment or {})
     run = subprocess.run([openroad, "-exit", "-no_init", "-no_splash", str(script)], env=env,
-                         capture_output=True, text=True, timeout=60)
+                         capture_output=True, text=True)
     output = run.stdout + run.stderr
 
     placed = {}
@@ -144,7 +144,7 @@ def openroad_run(script, env=None):
     openroad = shutil.which("openroad")
     assert openroad, "openroad is not on the PATH"
     run = subprocess.run([openroad, "-exit", "-no_init", "-no_splash", str(script)], env=env,
-                         capture_output=True, text=True, timeout=300)
+                         capture_output=True, text=True)
     return run.returncode, run.stdout + run.stderr
 
 

@@ -338,14 +338,16 @@ Timing views
 ``lib/lipipe_ff.lib``, ``lib/lipipe_tt.lib`` and ``lib/lipipe_ss.lib`` come from our characteriser in
 ``lipipe/characterise``, which runs ngspice on the netlists that ``signoff extract`` writes. Each deck holds one
 ``lipipe_bias`` on a supply of its own, so the bias current stays out of this cell's leakage and energy, as it would
-in a block where one bias serves many delay cells. CLK is driven by a straight ramp, and the kit's thresholds apply
-(50% for delays, 20% to 80% for transitions). The tables start from 5 x 5, input transition from 10 to 500 ps by
-load from 0.5 to 30 fF, and the characteriser adds a point where a midpoint between two entries lies more than 2% or
-1 ps off the straight line. The delay now bends with the input transition, because with ΔCLK near 80 ps a slow CLK
-edge is a large part of the delay, so the tables hold 7 x 5 points at ``tt`` and ``ff`` and 6 x 5 at ``ss``. The
-Verilog model takes its ``specify`` delays from the middle of the first grid (80 ps, 5 fF) as ``ff:tt:ss``.
+in a block where one bias serves many delay cells. CLK is driven by the configured input edge, shaped like the
+output of a pair of kit ``sg13g2_inv_1`` (``[models] waveform`` in ``signoff/lipipe.toml``), and the kit's
+thresholds apply (50% for delays, 20% to 80% for transitions). The tables start from 5 x 5, input transition from 10
+to 500 ps by load from 0.5 to 30 fF, and the characteriser adds a point where a midpoint between two entries lies
+more than 2% or 1 ps off the straight line. The delay now bends with the input transition, because with ΔCLK near
+80 ps a slow CLK edge is a large part of the delay, so the tables hold 6 x 5 points at all three corners, with an
+extra row at 316 ps. The Verilog model takes its ``specify`` delays from the middle of the first grid (80 ps, 5 fF)
+as ``ff:tt:ss``.
 
-.. list-table:: Liberty figures at 80 ps input transition and 5 fF load, Liberty files of commit 12f6be8
+.. list-table:: Liberty figures at 80 ps input transition and 5 fF load, Liberty files of commit a30c7f8
    :header-rows: 1
 
    * - Figure
@@ -353,21 +355,21 @@ Verilog model takes its ``specify`` delays from the middle of the first grid (80
      - ``tt``
      - ``ss``
    * - CLK to CLKD, rising (ps)
-     - 74.9
-     - 101.5
-     - 150.0
+     - 78.7
+     - 109.7
+     - 161.9
    * - CLK to CLKD, falling (ps)
-     - 78.0
-     - 107.8
-     - 155.7
+     - 82.0
+     - 116.1
+     - 167.3
    * - CLKD rise transition (ps)
-     - 18.8
-     - 27.3
-     - 44.2
+     - 20.7
+     - 28.7
+     - 44.9
    * - CLKD fall transition (ps)
-     - 18.8
-     - 27.5
-     - 44.0
+     - 20.4
+     - 29.0
+     - 44.6
    * - CLK capacitance, charge over swing (fF)
      - 2.31
      - 2.22
@@ -377,9 +379,9 @@ Verilog model takes its ``specify`` delays from the middle of the first grid (80
      - 11.9
      - 11.2
    * - VBP capacitance, small signal at the bias point (fF)
-     - 6.27
-     - 6.07
-     - 5.83
+     - 6.26
+     - 6.05
+     - 5.82
    * - leakage, CLK low (pW)
      - 395.1
      - 198.3
@@ -389,10 +391,16 @@ Verilog model takes its ``specify`` delays from the middle of the first grid (80
      - 146.4
      - 582.2
 
-Note that the middle of the grid has an 80 ps input edge, which adds about 19 ps to ΔCLK at ``tt`` over the benches'
-50 ps clock edges (30 ps by the kit's thresholds). Read from the tables at 30 ps and 6 fF, ΔCLK agrees with the
-``bias`` bench within 0.4%: rising 82.5 against 82.7 ps at ``tt``, 132.0 against 132.4 ps at ``ss`` and 56.8
-against 56.9 ps at ``ff``, and falling 89.7 against 90.0, 138.2 against 138.6 and 60.7 against 60.9 ps.
+Note that the middle of the grid has an 80 ps input edge, while the benches' 50 ps clock ramps take 30 ps by the
+kit's thresholds. At ``tt`` and 5 fF the tables give a rising ΔCLK about 24 ps longer at 80 ps than at 30 ps. Read
+at 30 ps and 6 fF, ΔCLK is 3.2 to 6.5% longer than in the ``bias`` bench of commit 12f6be8: rising 87.1 against
+82.7 ps at ``tt``, 136.9 against 132.4 ps at ``ss`` and 60.6 against 56.9 ps at ``ff``, and falling 94.2 against
+90.0, 143.0 against 138.6 and 64.5 against 60.9 ps. The bench drives CLK with a straight ramp. The configured edge
+has the same 20% to 80% time, but it takes 2.0 times that time from its 50% point to the full swing where a ramp
+takes 0.83 times, so the switch MN1 or MP1 is driven fully on later. We take that to be the reason, since the
+Liberty of commit 12f6be8, made with a straight ramp, agreed with the bench within 0.4%, and the bench rows of the
+cells with the new bias pins moved by less than 0.2%. Note that the benches still drive their clocks with straight
+ramps, while a clock from a kit buffer has the configured edge's shape.
 
 Hand calculation
 ----------------
@@ -445,10 +453,13 @@ Runs
 
 The figures of `Operation`_, `Margin`_ and `Speed`_ come from one ``signoff run signoff/lipipe.toml`` on commit
 12f6be8, on the netlists that ``signoff extract`` wrote for its layouts (``spec/values.csv`` of that run). The cross
-corners come from ``make sweep`` on commit 968eddc, whose layouts and netlists are those of 12f6be8. The hand
+corners come from ``make sweep`` on commit 968eddc, whose layouts and netlists are those of 12f6be8, and the run on
+commit a30c7f8, with the bias pins of commit c96e00e, gave the same least margins. A second ``signoff run`` on
+commit 6b41a41 gave every row of this datasheet within 0.2% of the run on 12f6be8. The hand
 calculation's figures come from the steps of ``test_first_stage_fall_against_ngspice``, run with their figures
-printed, at ``tt`` and ``ss`` on the same netlists. The Liberty figures are read with the characteriser's own reader
-from the committed Liberty files. The 8.9 ps of the stronger sizing come from a ``signoff sim`` of the
+printed, at ``tt`` and ``ss`` on the same netlists. The Liberty figures are those of commit a30c7f8, characterised
+with the kit driver's edge on the extracted netlists of that commit, and are read with the characteriser's own
+reader from the committed Liberty files. The 8.9 ps of the stronger sizing come from a ``signoff sim`` of the
 ``dclk_margin`` bench with MN1 at 0.74 µm and MP1 at 1.12 µm, an intermediate step of the sizing that was not
 committed. The fast corner is simulated at its own -40 C and at the margin rows' points; leakage at the fast corner
 comes only from the Liberty run.

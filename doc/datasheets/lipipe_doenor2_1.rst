@@ -93,7 +93,7 @@ Capacitances are charge over swing, as the Liberty views give them, and the tabl
 and fall figures. The antenna areas are those of the LEF. Each equals the summed W · L of the devices that the pin
 drives, for example 1.48 · 0.13 + 2 · 1.12 · 0.13 = 0.4836 µm² for CLK.
 
-.. list-table:: Ports (capacitance from the committed Liberty of commit 12f6be8, areas from its LEF)
+.. list-table:: Ports (capacitance from the committed Liberty of commit a30c7f8, areas from its LEF)
    :header-rows: 1
 
    * - Port
@@ -109,21 +109,21 @@ drives, for example 1.48 · 0.13 + 2 · 1.12 · 0.13 = 0.4836 µm² for CLK.
        t_dis and a margin (see `Two-phase timing`_).
      - 1.10 to 1.15
      - 1.08 to 1.13
-     - 1.12 to 1.16
+     - 1.12 to 1.17
      - gate 0.0962 each
    * - CLK
      - input, clock
      - stage clock, on the footer and on MPC1 and MPC2
      - 4.62
-     - 4.41
+     - 4.42
      - 4.86
      - gate 0.4836
    * - CLKD
      - input, clock
      - CLK delayed by the stage's own ``lipipe_cdly``, on MPD1, MPD2 and the NAND2
-     - 6.41
-     - 6.19
-     - 6.66
+     - 6.42
+     - 6.20
+     - 6.67
      - gate 0.533
    * - Y
      - output
@@ -150,8 +150,9 @@ drives, for example 1.48 · 0.13 + 2 · 1.12 · 0.13 = 0.4836 µm² for CLK.
 An input's rise capacitance is the mean of a rise in precharge and a rise in evaluation, because a chain's inputs
 may rise in either phase. The two differ by about two to one. For A at ``tt`` the Liberty's range runs from 0.82 to
 1.61 fF, since in evaluation NOD falls with the input and pulls on its gate through the drain overlap. The fall
-capacitance is 0.99 fF for A and 1.01 fF for B at ``tt``. CLKD has 0.03 fF more than in the Liberty of commit
-195f15e, which we put down to the tab of its second landing.
+capacitance is 0.99 fF for A and 1.02 fF for B at ``tt``. CLKD has 0.04 fF more than in the Liberty of commit
+195f15e. The first 0.03 fF came in the Liberty of commit 12f6be8, which we put down to the tab of its second
+landing, and the other 0.01 fF with the kit driver's edge of commit a30c7f8.
 
 Operation
 ---------
@@ -247,7 +248,7 @@ corners and the middle of the grid, and the characterisation stops if either is 
 more than 1% or 1 ps. The tables are 5 x 5, input transition from 10 to 500 ps by load from 0.5 to 30 fF, and
 the entries below are grid points.
 
-.. list-table:: CLKD rise to Y rise (ps), committed Liberty of commit 12f6be8
+.. list-table:: CLKD rise to Y rise (ps), committed Liberty of commit a30c7f8
    :header-rows: 1
 
    * - Input transition (ps)
@@ -261,37 +262,37 @@ the entries below are grid points.
      - ``ff``, 5 fF
      - ``ff``, 12 fF
    * - 30
-     - 65.5
-     - 75.5
-     - 96.1
-     - 99.9
-     - 115.4
-     - 147.7
-     - 46.6
-     - 53.2
-     - 66.5
+     - 68.7
+     - 78.7
+     - 99.4
+     - 104.1
+     - 119.6
+     - 151.9
+     - 48.6
+     - 55.3
+     - 68.7
    * - 80
-     - 84.6
-     - 94.4
-     - 115.1
-     - 120.9
-     - 136.3
-     - 168.6
-     - 61.5
-     - 68.2
-     - 81.8
+     - 88.1
+     - 98.3
+     - 119.1
+     - 128.4
+     - 144.0
+     - 176.4
+     - 62.6
+     - 69.5
+     - 83.2
    * - 200
-     - 118.1
-     - 128.6
-     - 149.9
-     - 166.4
-     - 182.1
-     - 214.5
-     - 83.5
-     - 90.9
-     - 105.1
+     - 119.9
+     - 130.6
+     - 152.0
+     - 172.3
+     - 188.5
+     - 221.4
+     - 83.8
+     - 91.3
+     - 105.6
 
-.. list-table:: CLKD fall to Y fall (ps), committed Liberty of commit 12f6be8
+.. list-table:: CLKD fall to Y fall (ps), committed Liberty of commit a30c7f8
    :header-rows: 1
 
    * - Input transition (ps)
@@ -305,45 +306,51 @@ the entries below are grid points.
      - ``ff``, 5 fF
      - ``ff``, 12 fF
    * - 30
-     - 56.4
-     - 64.5
-     - 81.1
-     - 83.5
-     - 96.6
-     - 124.0
-     - 40.0
-     - 45.3
-     - 56.4
+     - 60.5
+     - 68.6
+     - 85.3
+     - 88.6
+     - 101.7
+     - 129.2
+     - 42.4
+     - 47.8
+     - 59.0
    * - 80
-     - 76.6
-     - 84.7
-     - 101.4
-     - 105.5
-     - 118.5
-     - 146.0
-     - 55.5
-     - 61.2
-     - 72.5
+     - 80.4
+     - 88.8
+     - 105.7
+     - 113.8
+     - 127.1
+     - 154.8
+     - 56.6
+     - 62.4
+     - 73.9
    * - 200
-     - 109.6
-     - 118.5
-     - 135.7
-     - 151.4
-     - 164.9
-     - 192.6
-     - 76.5
-     - 82.9
-     - 94.8
+     - 111.2
+     - 120.3
+     - 137.7
+     - 156.8
+     - 170.8
+     - 198.9
+     - 76.7
+     - 83.1
+     - 95.1
 
-At 80 ps and 5 fF, Y rises in 33.7 ps and falls in 26.3 ps from 20% to 80% at ``tt``, in 52.6 and 42.5 ps at
-``ss``, and in 23.3 and 18.9 ps at ``ff``. The ``tt`` and ``ss`` tables moved by less than 0.1 ps from those of commit
-195f15e, since only CLKD's landing changed in this cell.
+At 80 ps and 5 fF, Y rises in 34.6 ps and falls in 27.4 ps from 20% to 80% at ``tt``, in 53.2 and 43.4 ps at
+``ss``, and in 23.6 and 19.3 ps at ``ff``. The delays shown are 0.2 to 7.9% longer than in the Liberty of commit
+12f6be8, which drove CLKD with a straight ramp. They moved most at 30 and 80 ps and least at 200 ps.
 
 The script that draws the plot also prints CLKD's edges and t_out for the cycle in which Y rises, and reads the
-tables at those edges and 11 fF as a timer would. The tables come within 3.2% of that simulation at all three
-corners. They are slightly fast on both edges, by under 1% on the rise and by about 3% on the fall. The
-characterisation drives CLKD with a straight ramp, while in the plot's deck CLKD comes from ``lipipe_cdly``, so the
-two edges differ in shape beyond their 20% to 80% time, which we take to be the reason.
+tables at those edges and 11 fF as a timer would. The tables come within 2.9% of that simulation at all three
+corners. They are slightly slow on both edges, by 2.3 to 2.9% on the rise and by 1.3 to 2.0% on the fall. The
+characterisation drives CLKD with the configured input edge, shaped like the output of a pair of kit
+``sg13g2_inv_1`` (``[models] waveform`` in ``signoff/lipipe.toml``), while in the plot's deck CLKD comes from the
+restoring inverter of ``lipipe_cdly``. The two edges have the same 20% to 80% time but not the same shape, which we
+take to be the reason. With the straight ramp of the Liberty of commit 12f6be8 the tables were fast instead, by
+under 1% on the rise and by about 3% on the fall.
+
+The Liberty column below was read by ``doc/plots/doe_waveform.py`` on commit a30c7f8 (see `Runs`_). That run printed
+the same CLKD edges and t_out as the plot's run on commit 12f6be8, so the run column stands.
 
 .. list-table:: Liberty against the waveform run, 11 fF on Y
    :header-rows: 1
@@ -357,13 +364,13 @@ two edges differ in shape beyond their 20% to 80% time, which we take to be the 
      - 46.2, 46.1
      - 19.9, 20.2
    * - t_out rise, run and Liberty (ps)
-     - 93.3, 92.8 (0.994)
-     - 150.8, 149.8 (0.993)
-     - 61.4, 61.0 (0.995)
+     - 93.3, 96.0 (1.028)
+     - 150.8, 155.2 (1.029)
+     - 61.4, 62.8 (1.023)
    * - t_out fall, run and Liberty (ps)
-     - 80.8, 78.4 (0.970)
-     - 131.3, 127.2 (0.968)
-     - 52.5, 51.0 (0.971)
+     - 80.8, 82.5 (1.020)
+     - 131.3, 133.5 (1.017)
+     - 52.5, 53.1 (1.013)
 
 The run's t_out is that of the ``doe_timing`` rows above within 0.11 ps at each corner.
 
@@ -377,7 +384,7 @@ again. The CLK arc covers a CLKD that is still high when CLK rises again with an
 high alone, since the two inputs are equal devices. The CLKD-exists row of
 the two-phase timing excludes that in a correctly clocked block, but the arc keeps the case visible to a timer.
 
-.. list-table:: Late arcs at 80 ps and 5 fF, committed Liberty of commit 12f6be8
+.. list-table:: Late arcs at 80 ps and 5 fF, committed Liberty of commit a30c7f8
    :header-rows: 1
 
    * - Arc
@@ -387,22 +394,22 @@ the two-phase timing excludes that in a correctly clocked block, but the arc kee
      - ``ff`` (ps)
    * - A rise to Y fall
      - ``CLK&CLKD&!B``
-     - 140.7
-     - 209.8
-     - 101.7
+     - 148.6
+     - 221.5
+     - 105.7
    * - B rise to Y fall
      - ``CLK&CLKD&!A``
-     - 141.2
-     - 210.5
-     - 102.0
+     - 149.1
+     - 222.3
+     - 106.0
    * - CLK rise to Y fall
      - ``CLKD&(A|B)``
-     - 138.2
-     - 211.6
-     - 95.3
+     - 141.1
+     - 216.8
+     - 96.5
 
-Y falls in 28.7 to 28.8 ps at ``tt``, 46.6 ps at ``ss`` and 19.6 to 19.7 ps at ``ff`` on every late arc at that
-point.
+Y falls in 28.7 to 28.8 ps at ``tt``, 46.6 to 46.7 ps at ``ss`` and 19.6 to 19.8 ps at ``ff`` on every late arc
+at that point.
 
 Input constraints
 ~~~~~~~~~~~~~~~~~
@@ -413,7 +420,7 @@ edge may come at the earliest, both from 50% to 50%. A negative value moves the 
 clock edge. The checks, their pass criteria and the ``doe_setup`` bench that shows them on the extracted NOR4 are
 set out in the ``lipipe_doenor4_1`` datasheet, section Input constraints. The NOR2's own figures follow.
 
-.. list-table:: Middle entries, 80 ps on the clock and on the input (ps), committed Liberty of commit 12f6be8
+.. list-table:: Middle entries, 80 ps on the clock and on the input (ps), committed Liberty of commit a30c7f8
    :header-rows: 1
 
    * - Check
@@ -426,50 +433,50 @@ set out in the ``lipipe_doenor4_1`` datasheet, section Input constraints. The NO
      - B, ``ff``
    * - setup of a falling input against the rise of CLK
      - ``setup_rising``, ``fall_constraint``
-     - -72.1
-     - -71.2
-     - -93.8
+     - -71.7
+     - -70.5
      - -93.4
-     - -54.3
-     - -53.5
+     - -92.6
+     - -53.1
+     - -52.0
    * - hold of a falling input against the rise of CLK
      - ``hold_rising``, ``fall_constraint``
-     - 126.3
-     - 124.3
-     - 167.8
-     - 167.5
-     - 98.7
-     - 97.8
+     - 126.1
+     - 125.9
+     - 172.3
+     - 172.0
+     - 97.4
+     - 96.3
    * - hold of a rising input against the fall of CLK
      - ``hold_falling``, ``rise_constraint``
-     - -83.8
-     - -85.6
-     - -114.2
-     - -114.4
-     - -62.7
-     - -63.5
+     - -87.4
+     - -87.1
+     - -118.3
+     - -120.3
+     - -62.4
+     - -63.1
    * - setup of a rising input against the rise of CLKD
      - ``setup_rising``, ``rise_constraint``
-     - -4.4
-     - -3.0
-     - -10.4
-     - -10.5
-     - 2.5
-     - 1.5
+     - -1.9
+     - -2.2
+     - -11.3
+     - -10.1
+     - 3.4
+     - 2.2
 
 For example, at ``tt`` with 80 ps edges A may fall as late as 72 ps after CLK rises and the gate still gives a 1
 in time, while for a 0 it must stay high until 126 ps after CLK rises. An input for the next cycle may rise up to
-84 ps before CLK falls, and an input that rises while CLK is high must rise by 4.4 ps after CLKD rises, or Y starts
-to rise before NOD has fallen. At ``ff`` it must rise 2.5 ps before CLKD does. The checks against CLK take CLKD
+87 ps before CLK falls, and an input that rises while CLK is high must rise by 1.9 ps after CLKD rises, or Y starts
+to rise before NOD has fallen. At ``ff`` it must rise 3.4 ps before CLKD does. The checks against CLK take CLKD
 from the gate's own ``lipipe_cdly``, so they hold for the present ΔCLK. With the first delay cell the setup of A
 was -86.8 ps at ``tt``.
 
 A is run over the whole grid of 10, 80 and 500 ps on the clock by the same three on the input, with a bisection
 that stops at 2 ps. B runs the middle point only and takes A's table moved by its difference there, which the
-characteriser refuses beyond 20 ps. The differences are 2.0 ps at most (the hold against CLK at ``tt``), about the
-search's resolution.
+characteriser refuses beyond 20 ps. The differences are 2.0 ps at most (the hold against the fall of CLK at ``ss``),
+about the search's resolution.
 
-.. list-table:: Setup of a falling A against the rise of CLK at ``tt`` (ps), committed Liberty of commit 12f6be8
+.. list-table:: Setup of a falling A against the rise of CLK at ``tt`` (ps), committed Liberty of commit a30c7f8
    :header-rows: 1
 
    * - CLK transition (ps)
@@ -477,17 +484,17 @@ search's resolution.
      - A transition 80 ps
      - A transition 500 ps
    * - 10
-     - -27.1
-     - -49.6
-     - -98.3
+     - -28.6
+     - -51.1
+     - -96.1
    * - 80
-     - -49.6
-     - -72.1
-     - -115.2
+     - -51.1
+     - -71.7
+     - -113.0
    * - 500
-     - -102.1
-     - -122.7
-     - -164.0
+     - -103.6
+     - -122.4
+     - -163.6
 
 The rising input's hold is related to the fall of CLK and not of CLKD, because the footer isolates NOD in the hold
 phase. An input that rises after CLK has fallen only shares NOD's charge with FOOT, and Y stays right however close
@@ -506,7 +513,7 @@ On the rise of CLKD the C · V² of Y's load is subtracted as well, since a time
 that the driver of a pin spends on the pin itself is not included, because a timer counts it from the pin's
 capacitance.
 
-.. list-table:: Energy at 80 ps input transition and, for CLKD, 5 fF on Y (committed Liberty of commit 12f6be8)
+.. list-table:: Energy at 80 ps input transition and, for CLKD, 5 fF on Y (committed Liberty of commit a30c7f8)
    :header-rows: 1
 
    * - Edge
@@ -516,58 +523,58 @@ capacitance.
      - ``ff`` (fJ)
    * - CLKD rise, Y rises
      - evaluation, inputs low
-     - 1.69
-     - 1.62
-     - 1.77
+     - 1.67
+     - 1.58
+     - 1.80
    * - CLKD fall, Y falls
      - hold phase, inputs low
      - 12.26
      - 9.85
-     - 15.33
+     - 15.30
    * - CLKD rise, Y stays low
      - evaluation, A high, CLKD's own energy
-     - -2.74
-     - -2.17
-     - -3.40
+     - -2.75
+     - -2.18
+     - -3.41
    * - CLKD fall, Y stays low
      - precharge of NOD from 0, CLKD's own energy
-     - 20.92
-     - 16.60
-     - 26.13
+     - 20.91
+     - 16.59
+     - 26.14
    * - CLK rise
      - evaluation starts, inputs low
-     - -3.12
-     - -2.34
+     - -3.13
+     - -2.36
      - -4.01
    * - CLK fall
      - hold phase starts, inputs low
-     - 2.73
-     - 2.06
-     - 3.57
+     - 2.75
+     - 2.08
+     - 3.59
    * - A rise
      - precharge
      - 1.45
-     - 1.16
-     - 1.84
+     - 1.17
+     - 1.85
    * - A fall
      - precharge
      - 0.53
      - 0.42
      - 0.65
 
-Over the whole grid the energy of Y's arcs runs from 1.45 to 2.33 fJ rising and from 12.05 to 13.43 fJ falling at
-``tt``, from 1.31 to 2.03 fJ and 9.61 to 10.31 fJ at ``ss``, and from 1.62 to 5.10 fJ and 15.03 to 19.68 fJ at
-``ff``. At ``ff`` the highest figures all lie in the row of 500 ps CLKD edges, as in the NOR4. B takes 1.34 fJ
+Over the whole grid the energy of Y's arcs runs from 1.43 to 2.33 fJ rising and from 12.07 to 13.35 fJ falling at
+``tt``, from 1.29 to 2.02 fJ and 9.61 to 10.34 fJ at ``ss``, and from 1.63 to 4.92 fJ and 15.03 to 19.38 fJ at
+``ff``. At ``ff`` the highest figures all lie in the row of 500 ps CLKD edges, as in the NOR4. B takes 1.35 fJ
 rising and 0.66 fJ falling at ``tt``. CLK's rising energy is negative. As CLK rises, MPC1 and MPC2 turn off, and we
 read the figure as the charge that CLK pushes through their gates flowing back into VDD. Over a cycle the two CLK
-edges nearly cancel, at -0.38 fJ at ``tt``. A rising input costs less than in the NOR4, whose FOOT carries two
+edges nearly cancel, at -0.37 fJ at ``tt``. A rising input costs less than in the NOR4, whose FOOT carries two
 input devices more.
 
 CLKD's own energy covers the cycle that evaluates 0, where Y does not move and no arc of Y can hold it. Its deck
 keeps A high through evaluation, so NOD is at 0 when CLKD falls, and the precharge then draws NOD's whole charge
 from the supply. As a hand check, our run of the ``doe_timing`` bench (see `Runs`_) measured 12.05 fF of charge
-over NOD's swing at ``tt``, and 12.05 fF · (1.2 V)² is 17.4 fJ against the table's 20.92 fJ. At ``ss`` its
-11.74 fF give 13.7 fJ against 16.60 fJ. The tables are about 21% higher. We take part of that to be the keeper
+over NOD's swing at ``tt``, and 12.05 fF · (1.2 V)² is 17.4 fJ against the table's 20.91 fJ. At ``ss`` its
+11.74 fF give 13.7 fJ against 16.59 fJ. The tables are about 21% higher. We take part of that to be the keeper
 inverter and the NAND2 switching as NOD rises, and part to be the bench's window, which since commit 12f6be8 opens
 only when CLKD crosses half the supply. We have not separated the two. With the first delay cell and the bench's
 first window the figures were 13.9 and 13.4 fF, and the tables were 4 to 6% higher (our run on the netlists of
@@ -582,10 +589,10 @@ of the NOR4 only.
 The waveform run checks the CLKD energies of the cycle in which Y rises. As the ``lipipe_doenor4_1`` datasheet
 explains, the plot script's windows now take in the CLK edge, so we set the run beside the sum of the CLK and CLKD
 tables at the run's edges and 11 fF. At ``tt`` the supply gave -1.08 fJ over the rise, after the 15.8 fJ of the
-load's C · V², and 15.28 fJ over the fall, where the tables give -3.10 + 2.05 = -1.05 fJ and 2.73 + 12.57 =
-15.30 fJ. At ``ff`` the run gave -1.80 and 19.10 fJ, and the tables -1.74 and 19.14 fJ. At ``ss`` the windows hold
-only part of CLK's edge, and the run's -0.38 and 11.68 fJ lie 0.14 and 0.44 fJ from the sums of -0.52 and
-12.12 fJ. With the first delay cell the fall of CLKD in the cycles that evaluate 0 drew 20.80 fJ at ``tt``,
+load's C · V², and 15.28 fJ over the fall, where the tables give -3.12 + 2.03 = -1.09 fJ and 2.75 + 12.59 =
+15.34 fJ. At ``ff`` the run gave -1.80 and 19.10 fJ, and the tables -1.79 and 19.18 fJ. At ``ss`` the windows hold
+only part of CLK's edge, and the run's -0.38 and 11.68 fJ lie 0.16 and 0.47 fJ from the sums of -0.54 and
+12.15 fJ. With the first delay cell the fall of CLKD in the cycles that evaluate 0 drew 20.80 fJ at ``tt``,
 against 20.96 fJ from CLKD's own table, and its rise gave -2.55 fJ against -2.73 fJ (our run on the netlists of
 commit 7aaad27 and the Liberty of commit 2643dd4). That check was not repeated.
 
@@ -596,7 +603,7 @@ The Liberty gives the leakage of seven states, each from an operating point with
 open. The clock and input drivers are counted, because they feed the gates' tunnel current. The cell's leakage is
 the mean of the states.
 
-.. list-table:: Leakage (pW), committed Liberty of commit 12f6be8
+.. list-table:: Leakage (pW), committed Liberty of commit a30c7f8
    :header-rows: 1
 
    * - State
@@ -948,9 +955,15 @@ checks at ``tt`` (1.2 V, 25 C), ``ss`` (1.08 V, 125 C) and ``ff`` (1.32 V, -40 C
 on the netlists that ``signoff extract`` wrote. Its verdict was open on the arcs and spec checks, each failure
 listed in ``signoff/pending``, and every row in this datasheet that has a limit was met.
 
-The Liberty figures come from the committed Liberty of commit 12f6be8, ``lib/lipipe_ff.lib``,
-``lib/lipipe_tt.lib`` and ``lib/lipipe_ss.lib``, read with the characteriser's own Liberty reader
-(``lipipe.characterise.liberty``) and interpolated with ``Table.lookup`` where a point lies between entries.
+A second ``signoff run`` on commit 6b41a41, on the cells with the bias pins of commit c96e00e and the Liberty of
+commit a30c7f8, simulated the arcs with the kit driver's edge of ``[models]`` and gave the same verdict. Its spec
+rows agreed with those of commit 12f6be8 within 0.2%, but for the NOR4's setup rows, which read the new Liberty,
+and the microvolts of ``doe_input_late_y``.
+
+The Liberty figures are those of commit a30c7f8, whose committed ``lib/lipipe_ff.lib``, ``lib/lipipe_tt.lib`` and
+``lib/lipipe_ss.lib`` were characterised on the extracted netlists of that commit with the kit driver's edge on every
+input. They were read with the characteriser's own Liberty reader (``lipipe.characterise.liberty``) and interpolated
+with ``Table.lookup`` where a point lies between entries.
 
 Our own runs used the extracted netlists of commit 12f6be8 in ``build/extracted`` with one ngspice thread each.
 
@@ -959,6 +972,11 @@ Our own runs used the extracted netlists of commit 12f6be8 in ``build/extracted`
   the Liberty tables and the energies of the cycle in which Y rises. It runs the NOR2 and NOR4 in one deck, each
   with its own supply and ``lipipe_cdly``, and fails if either gate gives a wrong Y in a cycle shown. Our script
   read the NOD steps of `Operation`_ from the waveforms it wrote at ``tt``.
+* Waveforms against the Liberty of commit a30c7f8. The same three runs on the extracted netlists of commit a30c7f8,
+  each with ``--liberty`` on that corner's committed Liberty and with ``--run`` and ``--output`` in a scratch folder,
+  so the plot beside this datasheet is still that of commit 12f6be8. They printed the same CLKD edges, t_out and
+  energies as the runs above to the digits shown. The script still passed ``ngspice.run`` a ``timeout`` that the
+  runner no longer took, so these runs went through a wrapper that dropped it. The script no longer passes it.
 * Timing and hand calculation. ``benches/doe_timing.sp`` with the header that ``tests/test_handcalc.py`` gives it,
   at ``tt``, ``ss`` and ``ff``, and the functions of ``lipipe.characterise.handcalc`` called as
   ``test_nor4_discharge_against_ngspice`` calls them, with the NOR2's schematic, cell name and extracted netlist in

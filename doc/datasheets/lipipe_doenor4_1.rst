@@ -92,7 +92,7 @@ Capacitances are charge over swing, as the Liberty views give them, and the tabl
 and fall figures. The antenna areas are those of the LEF. Each equals the summed W · L of the devices that the pin
 drives, for example 1.48 · 0.13 + 2 · 1.12 · 0.13 = 0.4836 µm² for CLK.
 
-.. list-table:: Ports (capacitance from the committed Liberty of commit 12f6be8, areas from its LEF)
+.. list-table:: Ports (capacitance from the committed Liberty of commit a30c7f8, areas from its LEF)
    :header-rows: 1
 
    * - Port
@@ -115,14 +115,14 @@ drives, for example 1.48 · 0.13 + 2 · 1.12 · 0.13 = 0.4836 µm² for CLK.
      - stage clock, on the footer and on MPC1 and MPC2
      - 4.64
      - 4.43
-     - 4.87
+     - 4.88
      - gate 0.4836
    * - CLKD
      - input, clock
      - CLK delayed by the stage's own ``lipipe_cdly``, on MPD1, MPD2 and the NAND2
-     - 6.52
-     - 6.30
-     - 6.77
+     - 6.53
+     - 6.31
+     - 6.78
      - gate 0.533
    * - Y
      - output
@@ -147,10 +147,11 @@ drives, for example 1.48 · 0.13 + 2 · 1.12 · 0.13 = 0.4836 µm² for CLK.
      -
 
 An input's rise capacitance is the mean of a rise in precharge and a rise in evaluation, because a chain's inputs
-may rise in either phase. The two differ by about two to one. For A at ``tt`` the Liberty's range runs from 0.83 to
-1.60 fF, since in evaluation NOD falls with the input and pulls on its gate through the drain overlap. The fall
-capacitance is 1.00 to 1.05 fF at ``tt`` for all four inputs. CLKD has 0.03 fF more than in the Liberty of commit
-195f15e, which we put down to the tab of its second landing.
+may rise in either phase. The two differ by about two to one. For A at ``tt`` the Liberty's range runs from 0.82 to
+1.61 fF, since in evaluation NOD falls with the input and pulls on its gate through the drain overlap. The fall
+capacitance is 1.01 to 1.05 fF at ``tt`` for all four inputs. CLKD has 0.04 fF more than in the Liberty of commit
+195f15e. The first 0.03 fF came in the Liberty of commit 12f6be8, which we put down to the tab of its second
+landing, and the other 0.01 fF with the kit driver's edge of commit a30c7f8.
 
 Operation
 ---------
@@ -231,8 +232,8 @@ to the printed digits. On the schematic the keeper adds 3 to 5 ps to t_dis (a sc
 6b954bc and not repeated). t_out is now mostly the NAND2 and the output inverter. The present ``lipipe_cdly`` gives
 CLKD an edge of 29 ps from 20% to 80% in the waveform run at ``tt``, where the first delay cell's took 55 ps, and
 t_out came down from 104.4 to 94.2 ps rising and from 89.7 to 80.8 ps falling (``signoff run`` on commit 7aaad27
-against this table). Read from the Liberty with a 10 ps CLKD edge and 11 fF, t_out would still be 86.0 ps rising
-and 70.4 ps falling at ``tt``.
+against this table). Read from the Liberty with a 10 ps CLKD edge and 11 fF, t_out would still be 87.6 ps rising
+and 72.3 ps falling at ``tt``.
 
 Liberty tables
 ~~~~~~~~~~~~~~
@@ -245,7 +246,7 @@ corners and the middle of the grid, and the characterisation stops if either is 
 more than 1% or 1 ps. The tables are 5 x 5, input transition from 10 to 500 ps by load from 0.5 to 30 fF, and
 the entries below are grid points.
 
-.. list-table:: CLKD rise to Y rise (ps), committed Liberty of commit 12f6be8
+.. list-table:: CLKD rise to Y rise (ps), committed Liberty of commit a30c7f8
    :header-rows: 1
 
    * - Input transition (ps)
@@ -259,89 +260,95 @@ the entries below are grid points.
      - ``ff``, 5 fF
      - ``ff``, 12 fF
    * - 30
-     - 66.3
-     - 76.3
-     - 96.9
-     - 101.3
-     - 116.9
-     - 149.2
-     - 47.0
-     - 53.7
-     - 67.0
+     - 69.5
+     - 79.4
+     - 100.1
+     - 105.5
+     - 121.0
+     - 153.3
+     - 49.0
+     - 55.7
+     - 69.1
    * - 80
-     - 85.1
-     - 95.0
-     - 115.7
-     - 122.1
-     - 137.5
-     - 169.8
-     - 61.7
-     - 68.5
-     - 82.1
-   * - 200
-     - 118.4
-     - 129.0
-     - 150.2
-     - 167.1
-     - 182.9
-     - 215.3
-     - 83.6
-     - 91.1
-     - 105.3
-
-.. list-table:: CLKD fall to Y fall (ps), committed Liberty of commit 12f6be8
-   :header-rows: 1
-
-   * - Input transition (ps)
-     - ``tt``, 2 fF
-     - ``tt``, 5 fF
-     - ``tt``, 12 fF
-     - ``ss``, 2 fF
-     - ``ss``, 5 fF
-     - ``ss``, 12 fF
-     - ``ff``, 2 fF
-     - ``ff``, 5 fF
-     - ``ff``, 12 fF
-   * - 30
-     - 56.5
-     - 64.5
-     - 81.1
+     - 88.6
+     - 98.8
+     - 119.7
+     - 129.4
+     - 145.0
+     - 177.5
+     - 62.9
+     - 69.7
      - 83.5
-     - 96.7
-     - 124.0
-     - 40.0
-     - 45.4
-     - 56.5
-   * - 80
-     - 76.7
-     - 84.8
-     - 101.5
-     - 105.6
-     - 118.6
-     - 146.1
-     - 55.6
-     - 61.2
-     - 72.6
    * - 200
-     - 109.7
-     - 118.6
-     - 135.8
-     - 151.5
-     - 165.0
-     - 192.7
-     - 76.5
-     - 82.9
-     - 94.8
+     - 120.2
+     - 131.0
+     - 152.3
+     - 173.0
+     - 189.2
+     - 222.2
+     - 83.9
+     - 91.5
+     - 105.8
 
-At 80 ps and 5 fF, Y rises in 33.8 ps and falls in 26.3 ps from 20% to 80% at ``tt``, in 52.8 and 42.5 ps at
-``ss``, and in 23.4 and 18.9 ps at ``ff``. The ``tt`` and ``ss`` tables moved by less than 0.1 ps from those of commit
-195f15e, since only CLKD's landing changed in this cell.
+.. list-table:: CLKD fall to Y fall (ps), committed Liberty of commit a30c7f8
+   :header-rows: 1
+
+   * - Input transition (ps)
+     - ``tt``, 2 fF
+     - ``tt``, 5 fF
+     - ``tt``, 12 fF
+     - ``ss``, 2 fF
+     - ``ss``, 5 fF
+     - ``ss``, 12 fF
+     - ``ff``, 2 fF
+     - ``ff``, 5 fF
+     - ``ff``, 12 fF
+   * - 30
+     - 60.5
+     - 68.7
+     - 85.3
+     - 88.7
+     - 101.8
+     - 129.2
+     - 42.4
+     - 47.9
+     - 59.1
+   * - 80
+     - 80.5
+     - 88.9
+     - 105.8
+     - 114.0
+     - 127.3
+     - 154.9
+     - 56.7
+     - 62.5
+     - 73.9
+   * - 200
+     - 111.4
+     - 120.4
+     - 137.8
+     - 157.0
+     - 171.0
+     - 199.1
+     - 76.7
+     - 83.2
+     - 95.2
+
+At 80 ps and 5 fF, Y rises in 34.7 ps and falls in 27.4 ps from 20% to 80% at ``tt``, in 53.3 and 43.4 ps at
+``ss``, and in 23.7 and 19.3 ps at ``ff``. The delays shown are 0.2 to 8.0% longer than in the Liberty of commit
+12f6be8, which drove CLKD with a straight ramp. They moved most at 30 and 80 ps and least at 200 ps.
 
 The script that draws the plot also prints CLKD's edges and t_out for the cycle in which Y rises, and reads the
-tables at those edges and 11 fF as a timer would. The tables come within 3.1% of that simulation at all three
-corners. They are slightly fast on both edges, by under 1% on the rise and by about 3% on the fall. The
-characterisation drives CLKD with a straight ramp, while in the plot's deck CLKD comes from ``lipipe_cdly``, so the
-two edges differ in shape beyond their 20% to 80% time, which we take to be the reason.
+tables at those edges and 11 fF as a timer would. The tables come within 2.8% of that simulation at all three
+corners. They are slightly slow on both edges, by 2.2 to 2.8% on the rise and by 1.3 to 2.2% on the fall. The
+characterisation drives CLKD with the configured input edge, shaped like the output of a pair of kit
+``sg13g2_inv_1`` (``[models] waveform`` in ``signoff/lipipe.toml``), while in the plot's deck CLKD comes from the
+restoring inverter of ``lipipe_cdly``. The two edges have the same 20% to 80% time but not the same shape, which we
+take to be the reason. With the straight ramp of the Liberty of commit 12f6be8 the tables were fast instead, by
+under 1% on the rise and by about 3% on the fall.
+
+The Liberty column below was read by ``doc/plots/doe_waveform.py`` on commit a30c7f8 (see `Runs`_). That run printed
+the same CLKD edges and t_out as the plot's run on commit 12f6be8, so the run column stands.
 
 .. list-table:: Liberty against the waveform run, 11 fF on Y
    :header-rows: 1
@@ -355,13 +362,13 @@ two edges differ in shape beyond their 20% to 80% time, which we take to be the 
      - 46.6, 46.4
      - 20.0, 20.3
    * - t_out rise, run and Liberty (ps)
-     - 94.3, 93.7 (0.994)
-     - 152.5, 151.5 (0.993)
-     - 61.9, 61.6 (0.995)
+     - 94.3, 96.8 (1.027)
+     - 152.5, 156.7 (1.028)
+     - 61.9, 63.3 (1.022)
    * - t_out fall, run and Liberty (ps)
-     - 80.9, 78.5 (0.971)
-     - 131.4, 127.3 (0.969)
-     - 52.5, 51.0 (0.972)
+     - 80.9, 82.6 (1.022)
+     - 131.4, 133.7 (1.018)
+     - 52.5, 53.2 (1.013)
 
 The run's t_out is that of the ``doe_timing`` rows above within 0.12 ps at each corner.
 
@@ -375,7 +382,7 @@ again. The CLK arc covers a CLKD that is still high when CLK rises again with an
 high alone, since the four inputs are equal devices. The CLKD-exists row of
 the two-phase timing excludes that in a correctly clocked block, but the arc keeps the case visible to a timer.
 
-.. list-table:: Late arcs at 80 ps and 5 fF, committed Liberty of commit 12f6be8
+.. list-table:: Late arcs at 80 ps and 5 fF, committed Liberty of commit a30c7f8
    :header-rows: 1
 
    * - Arc
@@ -385,21 +392,21 @@ the two-phase timing excludes that in a correctly clocked block, but the arc kee
      - ``ff`` (ps)
    * - A rise to Y fall
      - ``CLK&CLKD&!B&!C&!D``
-     - 148.5
-     - 223.5
-     - 107.1
+     - 157.6
+     - 235.8
+     - 112.1
    * - B, C or D rise to Y fall
      - CLK, CLKD and the other inputs low
-     - 148.7 to 149.0
-     - 223.8 to 224.2
-     - 107.2 to 107.4
+     - 157.8 to 158.1
+     - 236.2 to 236.6
+     - 112.2 to 112.4
    * - CLK rise to Y fall
      - ``CLKD&(A|B|C|D)``
-     - 147.8
-     - 226.5
-     - 102.2
+     - 151.3
+     - 232.4
+     - 103.8
 
-Y falls in 28.9 to 29.0 ps at ``tt``, 47.1 ps at ``ss`` and 19.8 to 19.9 ps at ``ff`` on every late arc at that
+Y falls in 28.9 to 29.1 ps at ``tt``, 47.1 ps at ``ss`` and 19.7 to 19.8 ps at ``ff`` on every late arc at that
 point.
 
 Input constraints
@@ -443,20 +450,20 @@ with CLK high long before.
      - Y stays below 10% of VDD from the rise of CLKD
 
 The first two checks frame a falling input around the rise of CLK. Take A at ``tt`` with 80 ps edges on CLK and A.
-Its setup is -77.1 ps and its hold 134.1 ps, so A may fall as late as 77 ps after CLK rises and the gate still
-gives a 1 in time. For the gate to give a 0, A must stay high until 134 ps after CLK rises. A fall between those
+Its setup is -77.0 ps and its hold 135.4 ps, so A may fall as late as 77 ps after CLK rises and the gate still
+gives a 1 in time. For the gate to give a 0, A must stay high until 135 ps after CLK rises. A fall between those
 two times leaves Y late or short of its level. The setup is negative because a falling input and the footer
 overlap only briefly at the start of evaluation, so NOD only dips and the keeper holds it. With the first delay
 cell the setup was -90.0 ps, and A falling at it let NOD dip to 0.97 V (our run on the netlists of commit 7aaad27,
-not repeated with the present cell). We read the move to -77.1 ps as the shorter ΔCLK, which opens the output
-sooner, so that NOD must be back up sooner.
+not repeated with the present cell). We read the move to -77.0 ps as the shorter ΔCLK, which opens the output
+sooner, so that NOD must be back up sooner. The kit driver's edge moved it by only 0.2 ps.
 
-The other two checks bound a rising input. One for the next cycle may rise up to 90.9 ps before CLK falls without
-pulling Y down. An input that rises while CLK is high must rise by 1.5 ps after CLKD rises at ``tt``, or Y starts
-to rise before NOD has fallen. At ``ff`` it must rise 3.5 ps before CLKD does. An input that rises later still is a
-late input, and the late arcs above time its pulse on Y.
+The other two checks bound a rising input. One for the next cycle may rise up to 91.9 ps before CLK falls without
+pulling Y down. An input that rises while CLK is high must rise at least 1.1 ps before CLKD rises at ``tt`` and
+5.2 ps before at ``ff``, or Y starts to rise before NOD has fallen. At ``ss`` it may rise up to 7.2 ps after CLKD.
+An input that rises later still is a late input, and the late arcs above time its pulse on Y.
 
-.. list-table:: Middle entries, 80 ps on the clock and on the input (ps), committed Liberty of commit 12f6be8
+.. list-table:: Middle entries, 80 ps on the clock and on the input (ps), committed Liberty of commit a30c7f8
    :header-rows: 1
 
    * - Check
@@ -467,40 +474,40 @@ late input, and the late arcs above time its pulse on Y.
      - A, ``ff``
      - B, C, D, ``ff``
    * - setup against CLK
-     - -77.1
-     - -76.8 to -75.7
+     - -77.0
+     - -76.0
+     - -100.1
      - -98.2
-     - -98.9 to -97.8
-     - -57.5
-     - -57.9
+     - -56.4
+     - -57.5 to -55.7
    * - hold against CLK
-     - 134.1
-     - 133.2 to 134.3
-     - 182.0
-     - 179.7 to 180.8
-     - 104.5
-     - 104.4
+     - 135.4
+     - 135.1
+     - 186.1
+     - 184.9 to 186.8
+     - 103.8
+     - 103.7
    * - hold against the fall of CLK
-     - -90.9
-     - -91.1
-     - -122.7
-     - -123.2
+     - -91.9
+     - -92.6
+     - -129.1
+     - -129.5
      - -67.2
      - -66.8
    * - setup against CLKD
-     - -1.5
-     - -1.5
-     - -8.3
-     - -7.5
-     - 3.5
-     - 4.5
+     - 1.1
+     - 0.0 to 1.1
+     - -7.2
+     - -6.7 to -5.6
+     - 5.2
+     - 5.6
 
 A is run over the whole grid of 10, 80 and 500 ps on the clock by the same three on the input, with a bisection
 that stops at 2 ps. B, C and D run the middle point only and take A's table moved by their difference there, which
-the characteriser refuses beyond 20 ps. The differences are 2.3 ps at most (the hold of D against CLK at ``ss``),
-about the search's resolution.
+the characteriser refuses beyond 20 ps. The differences are 2.0 ps at most (the setup of B, C and D against CLK at
+``ss``), about the search's resolution.
 
-.. list-table:: Setup of a falling A against the rise of CLK at ``tt`` (ps), committed Liberty of commit 12f6be8
+.. list-table:: Setup of a falling A against the rise of CLK at ``tt`` (ps), committed Liberty of commit a30c7f8
    :header-rows: 1
 
    * - CLK transition (ps)
@@ -508,17 +515,17 @@ about the search's resolution.
      - A transition 80 ps
      - A transition 500 ps
    * - 10
-     - -28.4
-     - -52.8
-     - -99.6
+     - -30.1
+     - -52.6
+     - -99.5
    * - 80
-     - -52.8
-     - -77.1
-     - -120.3
+     - -54.5
+     - -77.0
+     - -118.2
    * - 500
-     - -109.0
-     - -131.5
-     - -176.5
+     - -108.9
+     - -131.4
+     - -176.4
 
 A hold against the fall of CLKD was asked for at first. We relate the rising input's hold to the fall of CLK
 instead, because the footer isolates NOD in the hold phase. An input that rises after CLK has fallen only shares
@@ -527,7 +534,7 @@ shows this on the extracted NOR4 with its own ``lipipe_cdly`` and ``lipipe_bias`
 of the table's middle entry and once 100 ps later, samples Y 250 ps after CLKD rises, and in two more runs raises A
 just after CLK falls and just before CLKD falls.
 
-.. list-table:: The ``doe_setup`` bench (``signoff run`` on commit 12f6be8)
+.. list-table:: The ``doe_setup`` bench (``signoff run`` on commit 6b41a41)
    :header-rows: 1
 
    * - Row
@@ -539,21 +546,21 @@ just after CLK falls and just before CLKD falls.
    * - ``doe_input_setup``
      - setup of A read from the Liberty view (ps)
      -
-     - -77.1
-     - -98.2
-     - -57.5
+     - -77.0
+     - -100.1
+     - -56.4
    * - ``doe_input_setup_y_tt``, ``_ss``, ``_ff``
      - Y with A falling at the setup time (V)
      - at least 90% of VDD
      - 1.2
-     - 1.076
+     - 1.075
      - 1.32
    * - ``doe_input_late_y``
      - Y with A falling 100 ps later (V)
      - -0.05 to 0.12
-     - 4.2e-08
-     - -8.5e-05
-     - 6.6e-08
+     - 4.3e-08
+     - -7.1e-05
+     - 7.9e-08
    * - ``doe_hold_phase_after_clk_y_tt``, ``_ss``, ``_ff``
      - lowest Y while CLKD is high, A rising just after CLK falls (V)
      - at least 90% of VDD
@@ -579,6 +586,10 @@ just after CLK falls and just before CLKD falls.
      - 0.8267
      - 0.9545
 
+The bench reads the setup of A from the committed Liberty, here that of commit a30c7f8. With the Liberty of commit
+12f6be8 the setups were -77.1, -98.2 and -57.5 ps, and the other rows agreed with those above to the digits shown
+but for ``doe_input_late_y``, whose microvolts move from run to run.
+
 Both hold-phase runs leave Y within 3 mV of VDD at all three corners, while NOD loses at most 0.37 V to FOOT, at
 ``ff``. A hold against CLKD would therefore be met by any input that rises after CLK falls, and it would say nothing
 about the edge that matters.
@@ -599,7 +610,7 @@ On the rise of CLKD the C · V² of Y's load is subtracted as well, since a time
 that the driver of a pin spends on the pin itself is not included, because a timer counts it from the pin's
 capacitance.
 
-.. list-table:: Energy at 80 ps input transition and, for CLKD, 5 fF on Y (committed Liberty of commit 12f6be8)
+.. list-table:: Energy at 80 ps input transition and, for CLKD, 5 fF on Y (committed Liberty of commit a30c7f8)
    :header-rows: 1
 
    * - Edge
@@ -609,58 +620,59 @@ capacitance.
      - ``ff`` (fJ)
    * - CLKD rise, Y rises
      - evaluation, inputs low
-     - 1.83
-     - 1.74
-     - 1.94
+     - 1.81
+     - 1.70
+     - 1.97
    * - CLKD fall, Y falls
      - hold phase, inputs low
      - 12.15
      - 9.76
-     - 15.19
+     - 15.16
    * - CLKD rise, Y stays low
      - evaluation, A high, CLKD's own energy
-     - -2.83
+     - -2.84
      - -2.25
-     - -3.51
+     - -3.52
    * - CLKD fall, Y stays low
      - precharge of NOD from 0, CLKD's own energy
-     - 24.22
+     - 24.20
      - 19.29
-     - 30.09
+     - 30.11
    * - CLK rise
      - evaluation starts, inputs low
-     - -3.08
-     - -2.30
-     - -3.98
+     - -3.09
+     - -2.32
+     - -3.99
    * - CLK fall
      - hold phase starts, inputs low
-     - 2.72
-     - 2.04
-     - 3.57
+     - 2.74
+     - 2.06
+     - 3.59
    * - A rise
      - precharge
-     - 2.32
-     - 1.81
-     - 3.00
+     - 2.33
+     - 1.83
+     - 3.01
    * - A fall
      - precharge
      - 0.54
      - 0.43
      - 0.66
 
-Over the whole grid the energy of Y's arcs runs from 1.59 to 2.46 fJ rising and from 11.94 to 13.31 fJ falling at
-``tt``, from 1.43 to 2.14 fJ and 9.52 to 10.21 fJ at ``ss``, and from 1.79 to 5.25 fJ and 14.89 to 19.53 fJ at
-``ff``. At ``ff`` the highest figures all lie in the row of 500 ps CLKD edges, about 3 fJ above the row of 200 ps.
+Over the whole grid the energy of Y's arcs runs from 1.57 to 2.45 fJ rising and from 11.96 to 13.23 fJ falling at
+``tt``, from 1.41 to 2.13 fJ and 9.52 to 10.24 fJ at ``ss``, and from 1.80 to 5.08 fJ and 14.88 to 19.23 fJ at
+``ff``. At ``ff`` the highest figures all lie in the row of 500 ps CLKD edges, 2.4 to 3.2 fJ above the row of
+200 ps.
 The inputs B, C and D are within 0.16 fJ of A. CLK's rising energy is negative. As CLK rises, MPC1 and MPC2 turn
 off, and we read the figure as the charge that CLK pushes through their gates flowing back into VDD. Over a cycle the
-two CLK edges nearly cancel, at -0.36 fJ at ``tt``.
+two CLK edges nearly cancel, at -0.35 fJ at ``tt``.
 
 CLKD's own energy covers the cycle that evaluates 0, where Y does not move and no arc of Y can hold it. Its deck
 keeps A high through evaluation, so NOD is at 0 when CLKD falls, and the precharge then draws NOD's whole charge
 from the supply. This is the largest energy of a DOE cycle. As a hand check, the ``doe_timing`` bench measures
 14.4 fF of charge over NOD's swing at ``tt`` (row ``doe_nor4_nod_capacitance`` of ``signoff run`` on commit
-12f6be8), and 14.4 fF · (1.2 V)² is 20.8 fJ against the table's 24.22 fJ. At ``ss`` the bench's 14.1 fF give
-16.4 fJ against 19.29 fJ. The tables are 16 to 17% higher. We take part of that to be the keeper inverter and the
+12f6be8), and 14.4 fF · (1.2 V)² is 20.8 fJ against the table's 24.20 fJ. At ``ss`` the bench's 14.1 fF give
+16.4 fJ against 19.29 fJ. The tables are about 17% higher. We take part of that to be the keeper inverter and the
 NAND2 switching as NOD rises, and part to be the bench's window, which since commit 12f6be8 opens only when CLKD
 crosses half the supply and so leaves out what the precharge draws earlier in CLKD's edge. We have not separated
 the two. With the first delay cell the bench gave 16.2 fF and the tables were 4 to 5% higher (``signoff run`` on
@@ -677,9 +689,9 @@ The waveform run checks the CLKD energies of the cycle in which Y rises. The plo
 supply current from 150 ps before each CLKD edge, and with the present ΔCLK that window takes in the CLK edge as
 well, so we set the run beside the sum of the CLK and CLKD tables at the run's edges and 11 fF. At ``tt`` the
 supply gave -0.80 fJ over the rise, after the 15.8 fJ of the load's C · V², and 15.15 fJ over the fall, where the
-tables give -3.06 + 2.19 = -0.87 fJ and 2.72 + 12.45 = 15.17 fJ. At ``ff`` the run gave -1.46 and 18.95 fJ, and the
-tables -1.55 and 18.98 fJ. At ``ss`` the windows open only 14 to 17 ps before CLK's 50% point and hold part of
-its edge, so the run's 0.06 and 11.55 fJ lie about 0.4 fJ from the sums of -0.36 and 11.99 fJ. The cycles that
+tables give -3.08 + 2.16 = -0.92 fJ and 2.73 + 12.47 = 15.20 fJ. At ``ff`` the run gave -1.46 and 18.95 fJ, and the
+tables -1.60 and 19.02 fJ. At ``ss`` the windows open only 14 to 17 ps before CLK's 50% point and hold part of
+its edge, so the run's 0.06 and 11.55 fJ lie 0.44 and 0.47 fJ from the sums of -0.38 and 12.02 fJ. The cycles that
 evaluate 0 have no such check now, since no table holds the CLK edges with an input high. With the first delay
 cell, whose windows held no CLK edge, the fall of CLKD in those cycles drew 24.05 fJ at ``tt`` against 24.28 fJ
 from CLKD's own table, and its rise gave -1.93 fJ against -2.82 fJ (our run on the netlists of commit 7aaad27 and
@@ -692,7 +704,7 @@ The Liberty gives the leakage of seven states, each from an operating point with
 open. The clock and input drivers are counted, because they feed the gates' tunnel current. The cell's leakage is
 the mean of the states.
 
-.. list-table:: Leakage (pW), committed Liberty of commit 12f6be8
+.. list-table:: Leakage (pW), committed Liberty of commit a30c7f8
    :header-rows: 1
 
    * - State
@@ -1062,9 +1074,15 @@ checks at ``tt`` (1.2 V, 25 C), ``ss`` (1.08 V, 125 C) and ``ff`` (1.32 V, -40 C
 on the netlists that ``signoff extract`` wrote. Its verdict was open on the arcs and spec checks, each failure
 listed in ``signoff/pending``, and every row in this datasheet that has a limit was met.
 
-The Liberty figures come from the committed Liberty of commit 12f6be8, ``lib/lipipe_ff.lib``,
-``lib/lipipe_tt.lib`` and ``lib/lipipe_ss.lib``, read with the characteriser's own Liberty reader
-(``lipipe.characterise.liberty``) and interpolated with ``Table.lookup`` where a point lies between entries.
+A second ``signoff run`` on commit 6b41a41, on the cells with the bias pins of commit c96e00e and the Liberty of
+commit a30c7f8, simulated the arcs with the kit driver's edge of ``[models]`` and gave the same verdict. Its spec
+rows agreed with those of commit 12f6be8 within 0.2%, but for the setup rows named in `Input constraints`_ and
+the microvolts of ``doe_input_late_y``.
+
+The Liberty figures are those of commit a30c7f8, whose committed ``lib/lipipe_ff.lib``, ``lib/lipipe_tt.lib`` and
+``lib/lipipe_ss.lib`` were characterised on the extracted netlists of that commit with the kit driver's edge on every
+input. They were read with the characteriser's own Liberty reader (``lipipe.characterise.liberty``) and interpolated
+with ``Table.lookup`` where a point lies between entries.
 
 Our own runs used the extracted netlists of commit 12f6be8 in ``build/extracted`` with one ngspice thread each.
 
@@ -1073,6 +1091,11 @@ Our own runs used the extracted netlists of commit 12f6be8 in ``build/extracted`
   the Liberty tables and the energies of the cycle in which Y rises. It runs the NOR2 and NOR4 in one deck, each
   with its own supply and ``lipipe_cdly``, and fails if either gate gives a wrong Y in a cycle shown. Our script
   read the NOD steps of `Operation`_ from the waveforms it wrote at ``tt``.
+* Waveforms against the Liberty of commit a30c7f8. The same three runs on the extracted netlists of commit a30c7f8,
+  each with ``--liberty`` on that corner's committed Liberty and with ``--run`` and ``--output`` in a scratch folder,
+  so the plot beside this datasheet is still that of commit 12f6be8. They printed the same CLKD edges, t_out and
+  energies as the runs above to the digits shown. The script still passed ``ngspice.run`` a ``timeout`` that the
+  runner no longer took, so these runs went through a wrapper that dropped it. The script no longer passes it.
 * Timing and hand calculation. ``benches/doe_timing.sp`` with the header that ``tests/test_handcalc.py`` gives it,
   at ``tt``, ``ss`` and ``ff``, and the functions of ``lipipe.characterise.handcalc`` called as
   ``test_nor4_discharge_against_ngspice`` calls them. The bench reproduced every ``doe_timing`` row of the sign-off

@@ -280,7 +280,7 @@ def main(argv=None):
 
     # simulation
     deck, vectors = build_deck(corner, netlists)
-    ngspice.run(deck, options.run, "waveform", timeout=None)
+    ngspice.run(deck, options.run, "waveform")
     waves = read_waves(options.run / "waves.txt", vectors)
 
     # one plot and one line of figures a gate
