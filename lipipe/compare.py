@@ -452,10 +452,11 @@ def document(entries, record):
               + " and ".join(f"{share * 100:g}% of the kit's at {corner}"
                              for corner, share in reference.GRID_TOLERANCE.items())
               + ", which tests/test_compare.py checks. The last column is what our extraction of the kit's layout "
-              "changes against the CDL. The extraction gives a drain that two transistors share its shared area, "
-              "where the CDL counts a whole drain for each transistor, so Y and the nodes of the PMOS stack carry "
-              "less junction capacitance (Y's four NMOS drains have 0.56 um² of diffusion in the extraction and "
-              "1.01 um² in the kit's SPICE netlist). That outweighs the wiring. Note that the tables above compare "
+              "changes against the CDL. The extraction gives a drain that two transistors share only its shared "
+              "area, while the kit's SPICE netlist gives each transistor a whole drain, and the CDL gives the same "
+              "figures as that netlist (tests/test_compare.py). So in the extraction Y and the nodes of the PMOS "
+              "stack carry less junction capacitance (Y's four NMOS drains have 0.56 um² of diffusion there and "
+              "1.01 um² in the kit's SPICE netlist), which outweighs the wiring. Note that the tables above compare "
               "both gates on their extractions, where the kit cell's delays are shorter than in the kit's own "
               "Liberty by about the last column's share.", ""]
     rows = []

@@ -4,7 +4,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from lipipe import compare, kit
-from lipipe.characterise import corners, measure, ngspice, reference
+from lipipe.characterise import corners, edge, measure, ngspice, reference
 
 EXTRACTED = ROOT / "build" / "reference" / "extracted"
 
@@ -337,6 +337,18 @@ def test_kit_grid_point_on_its_cdl_matches_its_liberty(tmp_path, corner):
     ours = reference.grid_point_figures(measure.read_figures(ngspice.run(job.deck, tmp_path, name="grid"),
                                                              job.expected))
     assert reference.grid_misfits(ours, kit_tables(corner), reference.GRID_TOLERANCE[corner]) == []
+
+
+def test_kit_spice_netlist_gives_the_cdl_figures(tmp_path):
+    """The kit's SPICE netlist gives each transistor a whole drain and source, and the CDL none; at tt both give the
+    same figures, so the CDL's devices take whole drains too."""
+    found = {item.name: item for item in corners.read_corners()}["tt"]
+    figures = {}
+    for label, path in (("cdl", reference.cdl_netlist(tmp_path)), ("spice", kit.kit_file(edge.KIT_SPICE))):
+        job = reference.grid_point_job(found, path, label)
+        figures[label] = reference.grid_point_figures(
+            measure.read_figures(ngspice.run(job.deck, tmp_path / label, name="grid"), job.expected))
+    assert reference.grid_misfits(figures["spice"], figures["cdl"], 0.002) == []
 
 
 GRID = {"cell_rise": 408.7, "rise_transition": 441.9, "cell_fall": 132.1, "fall_transition": 102.1}
