@@ -229,6 +229,55 @@ shared the two cores, so the times in its ``report.json`` overlap. The longest w
 ``dclk_margin`` bench, three of ``shared_bias`` with sixteen delay cells and gates, and every other bench at three
 corners), arcs (275 s), logic (115 s), abutment (104 s), routed (86 s) and the DRC of four cells (70 s).
 
+Sixth run, with the kit driver's edge and the pin-access block
+--------------------------------------------------------------
+
+Commit ``b702a3d`` was run in the same way. It characterises every cell with the kit driver's input edge in place
+of a straight ramp, adds the kit NOR4's grid point to the comparison, and routes the block ``pin_access`` with every
+row cell in all four orientations and no padding in place of ``cdly_line``. The commits after it add one test,
+change a note in the comparison and change documents. The run ended in ``SIGNOFF OPEN`` with exit 0.
+
+.. list-table:: Steps of ``.ci/run``
+   :header-rows: 1
+
+   * - Step
+     - Planned on 2 cores
+     - Measured (s)
+   * - tools (checks only, nothing was missing)
+     -
+     - 0
+   * - install Python packages into ``.venv``
+     - 2 min
+     - 54
+   * - cells: layouts, LEF and ``signoff extract`` of four cells
+     - 3 min (with extraction)
+     - 12
+   * - characterisation at ``ff``, ``tt`` and ``ss``, with the Verilog models
+     - 7 min
+     - 1316
+   * - comparison with ``sg13g2_nor4_1``
+     -
+     - 113
+   * - place and route of the block
+     - 6 min
+     - 282
+   * - pytest, 681 tests
+     - 2 min
+     - 122
+   * - ``signoff run``
+     - 25 min (with the block)
+     - 519
+   * - sum of the steps
+     - 45 min
+     - 2418
+
+The whole run took 40 minutes, inside the plan's 45 but with about 5 minutes left for the demonstrator block and
+the chain bench. Characterisation grew by 294 s. The driver's edge takes 2.8 times its 20% to 80% time from rail to rail, where
+the ramp took 1.7 times, so every transient runs a little longer, and each constraint run now lasts until the
+latest data edge of its bracket has ended. Place and route grew by 162 s, most of it the router's pin access on the
+35 lipipe instances of ``pin_access`` (``block/README.md``). Inside ``signoff run`` the longest checks were spec
+(511 s), arcs (251 s), logic (98 s), abutment (66 s) and routed (66 s), sharing the two cores.
+
 Not yet in the run
 ------------------
 
