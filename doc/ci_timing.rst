@@ -272,9 +272,9 @@ change a note in the comparison and change documents. The run ended in ``SIGNOFF
      - 2418
 
 The whole run took 40 minutes, inside the plan's 45 but with about 5 minutes left for the demonstrator block and
-the chain bench. Characterisation grew by 294 s. The driver's edge takes 2.8 times its 20% to 80% time from rail to rail, where
-the ramp took 1.7 times, so every transient runs a little longer, and each constraint run now lasts until the
-latest data edge of its bracket has ended. Place and route grew by 162 s, most of it the router's pin access on the
+the chain bench. Characterisation grew by 294 s. The driver's edge takes 2.8 times its 20% to 80% time from rail
+to rail, where the ramp took 1.7 times, so every transient runs a little longer, and each constraint run now lasts
+until the latest data edge of its bracket has ended. Place and route grew by 162 s, most of it the router's pin access on the
 35 lipipe instances of ``pin_access`` (``block/README.md``). Inside ``signoff run`` the longest checks were spec
 (511 s), arcs (251 s), logic (98 s), abutment (66 s) and routed (66 s), sharing the two cores.
 
