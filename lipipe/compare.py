@@ -145,24 +145,17 @@ def read_figures(path):
     return record
 
 
-def figure(record, corner, group, name):
+def figure(record, corner, group, *names):
+    """One number of the reference run's record, under the corner, the group and the names in turn."""
+    where = " ".join(names)
     try:
-        value = record["corners"][corner][group][name]
+        value = record["corners"][corner][group]
+        for name in names:
+            value = value[name]
     except (KeyError, TypeError):
-        raise CompareError(f"the reference run has no {group} figure {name} at {corner}") from None
+        raise CompareError(f"the reference run has no {group} figure {where} at {corner}") from None
     if not isinstance(value, (int, float)):
-        raise CompareError(f"the reference run's {group} figure {name} at {corner} is {value!r}")
-    return float(value)
-
-
-def grid_figure(record, corner, netlist, kind):
-    """One figure of the kit cell's grid point, on the CDL or the extracted netlist, in ps."""
-    try:
-        value = record["corners"][corner]["grid_point"][netlist][kind]
-    except (KeyError, TypeError):
-        raise CompareError(f"the reference run has no grid point {kind} on the {netlist} netlist at {corner}") from None
-    if not isinstance(value, (int, float)):
-        raise CompareError(f"the reference run's grid point {kind} on the {netlist} netlist at {corner} is {value!r}")
+        raise CompareError(f"the reference run's {group} figure {where} at {corner} is {value!r}")
     return float(value)
 
 
@@ -307,8 +300,8 @@ def gather(doe_lib_dir, record, reference_dir, lef_dir, corners, folder):
         for label, kind in GRID_LABELS:
             kits = from_library(theirs, lambda lib: 1000 * arc_value(lib, KIT, "Y", "A", "combinational", kind,
                                                                       KIT_SLEW, KIT_LOAD))
-            cdl = attempt(lambda: grid_figure(record, name, "cdl", kind))
-            extracted = attempt(lambda: grid_figure(record, name, "extracted", kind))
+            cdl = attempt(lambda: figure(record, name, "grid_point", "cdl", kind))
+            extracted = attempt(lambda: figure(record, name, "grid_point", "extracted", kind))
             rows.append((label, kits, cdl, extracted, difference_of(cdl, kits), difference_of(extracted, cdl)))
         if not isinstance(theirs, Missing):
             conditions = attempt(lambda: check_conditions(theirs, corner))

@@ -383,3 +383,12 @@ def test_cdl_netlist_turns_transistors_into_instances(tmp_path):
 def test_cdl_without_the_cell(tmp_path):
     with pytest.raises(reference.ReferenceRunError, match="has no .SUBCKT sg13g2_nor4_1"):
         reference.cdl_netlist(tmp_path, cdl=CASES / "other_cell.cdl")
+
+
+def test_grid_point_figure_missing_or_not_a_number():
+    record = {"run": {"commit": "abc"}, "corners": {"tt": {"grid_point": {"cdl": {"cell_rise": 409.2}}}}}
+    assert compare.figure(record, "tt", "grid_point", "cdl", "cell_rise") == 409.2
+    with pytest.raises(compare.CompareError, match="no grid_point figure extracted cell_rise at tt"):
+        compare.figure(record, "tt", "grid_point", "extracted", "cell_rise")
+    with pytest.raises(compare.CompareError, match="figure cdl at tt is"):
+        compare.figure(record, "tt", "grid_point", "cdl")

@@ -37,12 +37,12 @@ def test_crossing_between_points():
 # waves
 
 def test_wave_starts_high_when_asked():
-    assert edge.wave(RAMP, 1.2, 0.06, 1e-9, high=True) == "[ 0 1.2 1e-09 1.2 1.1e-09 0 ]"
+    assert edge.wave(1.2, 0.06, 1e-9, high=True, shape=RAMP) == "[ 0 1.2 1e-09 1.2 1.1e-09 0 ]"
 
 
 def test_edges_that_overlap():
     with pytest.raises(edge.EdgeError, match="overlap"):
-        edge.wave(RAMP, 1.2, 0.06, 1e-9, 1.05e-9)
+        edge.wave(1.2, 0.06, 1e-9, 1.05e-9, shape=RAMP)
 
 
 def test_no_slew():

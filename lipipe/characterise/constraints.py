@@ -107,10 +107,6 @@ def reach(slew):
     return max(half(slew), span(slew) - half(slew))
 
 
-def clock(vdd, slew, *starts):
-    return input_edge.wave(input_edge.configured(), vdd, slew, *starts)
-
-
 def layout(check, vdd, related_slew, data_slew, settle):
     """Sources, bracket and windows of one point. Each bracket end leaves the data edge clear of what it
     must miss, so that it passes or fails whatever the corner, and the run lasts until the latest data edge
@@ -125,19 +121,22 @@ def layout(check, vdd, related_slew, data_slew, settle):
     if check.name in ("setup_rising_clk", "hold_rising_clk"):
         related = start + near + half(data_slew)
         failing, passing = (-far, near) if check.setup else (-near, far)
-        return Layout(related, related, related + after, failing, passing, clock(vdd, related_slew, related - r_half))
+        clk = input_edge.wave(vdd, related_slew, related - r_half)
+        return Layout(related, related, related + after, failing, passing, clk)
 
     # CLK rises, Y settles high, then CLK falls near the data edge
     if check.name == "hold_falling_clk":
         window = start + r + settle
         related = window + far + half(data_slew)
-        return Layout(related, window, related + after, -far, near, clock(vdd, related_slew, start, related - r_half))
+        clk = input_edge.wave(vdd, related_slew, start, related - r_half)
+        return Layout(related, window, related + after, -far, near, clk)
 
     # CLK is high long before CLKD rises from its own source
     if check.name == "setup_rising_clkd":
         related = start + r + CLEAR + far + half(data_slew)
-        return Layout(related, related - r_half, related + after, -far, far,
-                      clock(vdd, related_slew, start), clock(vdd, related_slew, related - r_half))
+        clk = input_edge.wave(vdd, related_slew, start)
+        clkd = input_edge.wave(vdd, related_slew, related - r_half)
+        return Layout(related, related - r_half, related + after, -far, far, clk, clkd)
 
     raise ValueError(f"unknown check {check.name!r}")
 
@@ -240,9 +239,10 @@ def foreseen(grid, index):
 def bracket_lines(check, vdd, times, data_slew, slot, index, label):
     """Trials at both ends of the bracket, whose verdicts stand as pass_end and fail_end."""
     lines = ["let value = passing"]
-    lines += trial_lines(check, vdd, times, data_slew, slot, f"{index}_{label}_pass") + [f"let pass_end_{index} = verdict"]
-    lines += ["let value = failing"]
-    lines += trial_lines(check, vdd, times, data_slew, slot, f"{index}_{label}_fail") + [f"let fail_end_{index} = verdict"]
+    lines += trial_lines(check, vdd, times, data_slew, slot, f"{index}_{label}_pass")
+    lines += [f"let pass_end_{index} = verdict", "let value = failing"]
+    lines += trial_lines(check, vdd, times, data_slew, slot, f"{index}_{label}_fail")
+    lines += [f"let fail_end_{index} = verdict"]
     return lines
 
 

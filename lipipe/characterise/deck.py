@@ -9,16 +9,11 @@ import math
 from dataclasses import dataclass
 
 from lipipe import kit
-from lipipe.characterise.edge import configured, wave
+from lipipe.characterise.edge import DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW, configured, wave
 from lipipe.characterise.liberty import number
 
 MAX_STEP = 5e-12
 START = 0.1e-9
-
-# the kit's thresholds, as shares of the supply
-DELAY_THRESHOLD = 0.5
-SLEW_LOW = 0.2
-SLEW_HIGH = 0.8
 
 AC_FREQUENCY = 1e6
 
@@ -100,7 +95,7 @@ def arc_deck(cell, ports, arc, state, corner, points, netlists, max_step=MAX_STE
         lines += [
             f"* point {index}: {number(point.slew)} ns, {number(point.load)} pF",
             f"alter cload = {number(point.load * 1e-12)}",
-            f"alter @vin[pwl] = {wave(configured(), vdd, point.slew, times.start, times.middle)}",
+            f"alter @vin[pwl] = {wave(vdd, point.slew, times.start, times.middle)}",
             f"tran 1e-12 {number(times.end + TAIL)} 0 {number(max_step)}",
         ]
         for edge, begin, finish in (("rise", times.start, times.middle), ("fall", times.middle, times.end)):

@@ -10,8 +10,8 @@ and leakage comes from one operating point a state, with NOD set where the state
 from dataclasses import dataclass
 
 from lipipe.characterise import deck, liberty
-from lipipe.characterise import edge as input_edge
 from lipipe.characterise.deck import DELAY_THRESHOLD, MAX_STEP, SLEW_HIGH, SLEW_LOW, START, TAIL, Point, number
+from lipipe.characterise.edge import wave
 from lipipe.lef import read_pininfo
 
 CLOCKS = ("CLK", "CLKD")
@@ -67,11 +67,6 @@ def edge_times(point, settle_ns, count=EDGES):
     """Start of each edge and the end of the run; each edge gets its whole time and a settling time."""
     step = point.edge_time() + settle_ns * 1e-9
     return [START + k * step for k in range(count + 1)]
-
-
-def wave(vdd, slew, *edges):
-    """PWL source values that start low and toggle at each edge time, with the configured input edge."""
-    return input_edge.wave(input_edge.configured(), vdd, slew, *edges)
 
 
 LOW = "[ 0 0 1 0 ]"

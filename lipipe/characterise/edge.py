@@ -21,6 +21,8 @@ from lipipe.characterise import measure, ngspice
 from lipipe.characterise.corners import CONFIG, ROOT
 from lipipe.characterise.liberty import number
 
+# the kit's thresholds, as shares of the supply
+DELAY_THRESHOLD = 0.5
 SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
 
@@ -78,13 +80,15 @@ class Edge:
         return [(start + time * scale, before + share * (after - before)) for time, share in self.points]
 
 
-def wave(edge, vdd, slew, *starts, high=False):
-    """PWL values, as ngspice's alter takes them, that start at a rail and toggle at each start time."""
+def wave(vdd, slew, *starts, high=False, shape=None):
+    """PWL values, as ngspice's alter takes them, that start at a rail and toggle at each start time, each edge
+    the configured one unless another shape is given."""
+    shape = shape or configured()
     level = vdd if high else 0.0
     pairs = [(0.0, level)]
     for start in starts:
         other = 0.0 if level else vdd
-        pairs += edge.values(start, slew, level, other)
+        pairs += shape.values(start, slew, level, other)
         level = other
     for (before, _), (after, _) in zip(pairs, pairs[1:]):
         if after <= before:
