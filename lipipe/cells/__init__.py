@@ -9,6 +9,7 @@ CELLS = {
     "lipipe_cdly": ("lipipe.cells.cdly", {}),
     "lipipe_doenor2_1": ("lipipe.cells.doenor", {"inputs": 2}),
     "lipipe_doenor4_1": ("lipipe.cells.doenor", {"inputs": 4}),
+    "lipipe_domor4_1": ("lipipe.cells.domor", {"inputs": 4}),
 }
 
 

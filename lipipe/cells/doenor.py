@@ -71,17 +71,21 @@ def bank(inputs):
     for index, letter in enumerate(INPUTS[:inputs]):
         nmos += ["MN" + letter, "NOD" if index % 2 == 0 else "FOOT"]
     pmos += ["NOD"] + [None] * (len(nmos) - len(pmos) - 1)
+    return nmos, pmos, bank_keep(nmos)
 
-    # FOOT passes under the NOD straps, NOD over the FOOT straps right of the first
-    # NOD strap, FOOT over the footer's VSS strap, and NOD over the precharge's VDD strap
+
+def bank_keep(nmos):
+    """Kept contacts of the bank. FOOT passes under the NOD straps, NOD over the FOOT straps right of the
+    first NOD strap, FOOT over the footer's VSS strap, and NOD over the precharge's VDD strap above it."""
     first_nod = nmos.index("NOD")
-    keep = {("nmos", 3): "outer", ("pmos", 3): "outer"}
+    rail = nmos.index("VSS")
+    keep = {("nmos", rail): "outer", ("pmos", rail): "outer"}
     for column, item in enumerate(nmos):
         if item == "NOD":
             keep["nmos", column] = "inner"
         elif item == "FOOT" and column > first_nod:
             keep["nmos", column] = "outer"
-    return nmos, pmos, keep
+    return keep
 
 
 def track_error(x):
@@ -111,15 +115,8 @@ def metal2_column(canvas, x, y1, y2, grow=None):
     canvas.box("Metal2", x - half, min(y1, y2), x + half, max(y1, y2))
 
 
-def build(inputs):
-    cell = name(inputs)
-    devices = read_devices(schematic_path(cell), cell)
-    nmos, pmos, keep = bank(inputs)
-    letters = INPUTS[:inputs]
-    low, high = template.track("low"), template.track("high")
-    over_nmos, over_pmos, under = template.track("nmos"), template.track("pmos"), template.track("under")
-
-    # bank placed so that the input gates sit as near their Metal2 tracks as they can
+def bank_offset(cell, devices, nmos, pmos, letters):
+    """Shift of the bank that sets the input gates as near their Metal2 tracks as they can be."""
     trial = Rows(Canvas(cell, 48.0), devices, nmos, pmos, 0.0)
     columns = [trial.columns[nmos.index("MN" + letter)] for letter in letters]
     start = trial.columns[0]
@@ -129,27 +126,30 @@ def build(inputs):
         worst = max(abs(track_error(x + offset)) for x in columns)
         if best is None or worst < best[0] - 1e-9:
             best = (worst, offset)
-    offset = best[1]
+    return best[1], [x + best[1] for x in trial.columns]
 
-    # the keeper a diffusion space right of the precharge, then the static section
-    last_bank = trial.columns[-1] + offset
-    exit_x = last_bank + EXIT
-    precharge_end = trial.columns[len(pmos) - 1 - pmos[::-1].index("NOD")] + offset
-    keeper_x = precharge_end + 2 * STRAP_END + canvas_rules().activ_space
+
+def keeper_sections(cell, devices, pmos, columns):
+    """x of the keeper a diffusion space right of the precharge, and of the first column of the section
+    beyond it, which also clears NOD's Metal2 column beyond the bank."""
+    space = canvas_rules().activ_space
+    precharge_end = columns[len(pmos) - 1 - pmos[::-1].index("NOD")]
+    keeper_x = precharge_end + 2 * STRAP_END + space
     keeper_trial = Rows(Canvas(cell, 48.0), devices, [None] * 3, KEEPER, keeper_x, outer=True)
-    static_x = max(exit_x + SECTION_GAP, keeper_trial.columns[-1] + 2 * STRAP_END + canvas_rules().activ_space)
-    static_trial = Rows(Canvas(cell, 48.0), devices, STATIC_NMOS, STATIC_PMOS, static_x, spread=STATIC_SPREAD)
-    y_x = static_trial.columns[-1]
-    y_track = (y_x // template.METAL2_PITCH + 1) * template.METAL2_PITCH
-    right = max(y_x + STRAP_END, y_track + 0.15) + 0.11
-    sites = int(-(-round(right / template.SITE_WIDTH, 6) // 1))
+    static_x = max(columns[-1] + EXIT + SECTION_GAP, keeper_trial.columns[-1] + 2 * STRAP_END + space)
+    return keeper_x, static_x
 
-    canvas = Canvas(cell, sites * template.SITE_WIDTH)
-    canvas.frame()
-    rows = Rows(canvas, devices, nmos, pmos, offset, keep=keep)
-    keeper = Rows(canvas, devices, [None] * 3, KEEPER, keeper_x, outer=True)
-    static = Rows(canvas, devices, STATIC_NMOS, STATIC_PMOS, static_x, keep=STATIC_KEEP, spread=STATIC_SPREAD)
-    check_drawn(devices, rows, keeper, static)
+
+def output_sites(x):
+    """Width in sites of a cell whose output strap stands at x, and the Metal2 track of the output's tab."""
+    track = (x // template.METAL2_PITCH + 1) * template.METAL2_PITCH
+    right = max(x + STRAP_END, track + 0.15) + 0.11
+    return int(-(-round(right / template.SITE_WIDTH, 6) // 1)), track
+
+
+def bank_wiring(canvas, rows, letters):
+    """CLK and input pins on the low track, and FOOT's two wires."""
+    low = template.track("low")
 
     # CLK: both footer fingers share their poly with the CLK precharge devices
     clk = [rows.pad("MNF", "low", which=index)[0] for index in range(2)]
@@ -165,18 +165,62 @@ def build(inputs):
 
     # FOOT: over the footer's VSS strap, then under the inputs' NOD straps
     foot = rows.strap_x("nmos", "FOOT")
-    wire(canvas, [(foot[0], over_nmos), (foot[1], over_nmos)])
-    wire(canvas, [(foot[1], under), (foot[-1], under)])
+    wire(canvas, [(foot[0], template.track("nmos")), (foot[1], template.track("nmos"))])
+    wire(canvas, [(foot[1], template.track("under")), (foot[-1], template.track("under"))])
 
-    # NOD: over the bank on both bands and under the keeper, joined by a Metal2
-    # column beyond the bank, then on the low track to the static section
-    nod_nmos = rows.strap_x("nmos", "NOD")
-    nod_pmos = rows.strap_x("pmos", "NOD")
-    drain = keeper.strap("pmos", "NOD")
-    wire(canvas, [(nod_nmos[0], over_nmos), (exit_x, over_nmos), (exit_x, low)])
-    wire(canvas, [(nod_pmos[0], over_pmos), (max(exit_x, drain.x), over_pmos)])
-    wire(canvas, [(drain.x, over_pmos), (drain.x, drain.metal_bottom)])
+
+def nod_wiring(canvas, rows, exit_x, pmos_end):
+    """NOD over the bank on both bands, the PMOS wire on to pmos_end, joined by a Metal2 column at exit_x and
+    brought down to the low track there."""
+    over_nmos, over_pmos, low = template.track("nmos"), template.track("pmos"), template.track("low")
+    wire(canvas, [(rows.strap_x("nmos", "NOD")[0], over_nmos), (exit_x, over_nmos), (exit_x, low)])
+    wire(canvas, [(rows.strap_x("pmos", "NOD")[0], over_pmos), (pmos_end, over_pmos)])
     metal2_column(canvas, exit_x, over_nmos + VIA_RISE, over_pmos)
+
+
+def keeper_drain(canvas, keeper):
+    """The keeper's NOD strap down to NOD's wire over the PMOS band; returns its x."""
+    drain = keeper.strap("pmos", "NOD")
+    wire(canvas, [(drain.x, template.track("pmos")), (drain.x, drain.metal_bottom)])
+    return drain.x
+
+
+def output_pin(canvas, static, net, track):
+    """The output's strap column as its pin, with a tab on the high track over the next Metal2 track."""
+    low, high = static.strap("nmos", net), static.strap("pmos", net)
+    half = canvas.rules.metal1_width / 2
+    high_track = template.track("high")
+    canvas.pin(net, "Metal1", low.x - half, low.metal_bottom, low.x + half, high.metal_top)
+    canvas.pin(net, "Metal1", low.x - half, high_track - 0.105, track + 0.15, high_track + 0.105)
+
+
+def build(inputs):
+    cell = name(inputs)
+    devices = read_devices(schematic_path(cell), cell)
+    nmos, pmos, keep = bank(inputs)
+    letters = INPUTS[:inputs]
+    low, high = template.track("low"), template.track("high")
+    over_nmos, over_pmos = template.track("nmos"), template.track("pmos")
+
+    # bank on the input tracks, the keeper right of the precharge, then the static section
+    offset, columns = bank_offset(cell, devices, nmos, pmos, letters)
+    last_bank = columns[-1]
+    exit_x = last_bank + EXIT
+    keeper_x, static_x = keeper_sections(cell, devices, pmos, columns)
+    static_trial = Rows(Canvas(cell, 48.0), devices, STATIC_NMOS, STATIC_PMOS, static_x, spread=STATIC_SPREAD)
+    sites, y_track = output_sites(static_trial.columns[-1])
+
+    canvas = Canvas(cell, sites * template.SITE_WIDTH)
+    canvas.frame()
+    rows = Rows(canvas, devices, nmos, pmos, offset, keep=keep)
+    keeper = Rows(canvas, devices, [None] * 3, KEEPER, keeper_x, outer=True)
+    static = Rows(canvas, devices, STATIC_NMOS, STATIC_PMOS, static_x, keep=STATIC_KEEP, spread=STATIC_SPREAD)
+    check_drawn(devices, rows, keeper, static)
+    bank_wiring(canvas, rows, letters)
+
+    # NOD: under the keeper and on the low track to the static section
+    drain = keeper_drain(canvas, keeper)
+    nod_wiring(canvas, rows, exit_x, max(exit_x, drain))
     wire(canvas, [(exit_x, low), (static.pad("MNN2", "low")[0], low)])
     static.pad("MNI", "low")
 
@@ -186,7 +230,7 @@ def build(inputs):
     rows.pad("MPD2", "high", shift=JOG)
     nand, _ = static.pad("MNN1", "high")
     wire(canvas, [(first, high), (nand, high)])
-    clkd_left = nod_pmos[-1] + 0.26
+    clkd_left = rows.strap_x("pmos", "NOD")[-1] + 0.26
     canvas.pin("CLKD", "Metal1", clkd_left, high - 0.08, last_bank + 0.08, high + 0.14)
 
     # tab up to the landing on the first Metal2 track over the pin
@@ -210,9 +254,5 @@ def build(inputs):
                   (inverter, over_pmos), (static.strap_x("pmos", "YB")[0], over_pmos)])
     static.pad("MNY", "low")
 
-    # Y, with a tab on the high track over the next Metal2 track
-    y_n, y_p = static.strap("nmos", "Y"), static.strap("pmos", "Y")
-    half = canvas.rules.metal1_width / 2
-    canvas.pin("Y", "Metal1", y_x - half, y_n.metal_bottom, y_x + half, y_p.metal_top)
-    canvas.pin("Y", "Metal1", y_x - half, high - 0.105, y_track + 0.15, high + 0.105)
+    output_pin(canvas, static, "Y", y_track)
     return canvas
