@@ -9,6 +9,7 @@ from lipipe.characterise import run as characteriser
 from lipipe.characterise.constraints import ConstraintError
 from lipipe.characterise.corners import CornerError
 from lipipe.characterise.doe import DoeError
+from lipipe.characterise.domino import DominoError
 from lipipe.characterise.liberty import LibertyError
 from lipipe.lef import LefError, write_lef
 from lipipe.verilog import write_verilog
@@ -74,7 +75,7 @@ def main(argv=None):
     except KeyError as error:
         print(f"lipipe: {error.args[0]}", file=sys.stderr)
         return 2
-    except (LefError, LibertyError, OSError, characteriser.CharacteriseError, DoeError,
+    except (LefError, LibertyError, OSError, characteriser.CharacteriseError, DoeError, DominoError,
             ConstraintError, CornerError) as error:
         print(f"lipipe: {error}", file=sys.stderr)
         return 2

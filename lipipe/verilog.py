@@ -6,8 +6,9 @@ first grid, as min:typ:max with the fast corner ff as min, the typical corner tt
 slow corner ss as max, the three Liberty corners of signoff/lipipe.toml. The same holds for every
 timing check: its three values are those of ff, tt and ss in that order, which for a limit need
 not rise from left to right. A cell without Liberty timing gets a comment line in place of its
-specify block. The DOE gates come from one template with the number of inputs as its parameter,
-and their setup and hold limits are read at the middle of the constraint grid.
+specify block. The DOE gates and the Domino gates each come from one template with the number of
+inputs as its parameter, and their setup and hold limits are read at the middle of the constraint
+grid.
 """
 
 import pathlib
@@ -110,16 +111,61 @@ endmodule
 `endcelldefine
 """
 
+# NOD of a Domino gate, with PULL the OR of the inputs. The node precharges while CLK is low and,
+# once pulled down, stays low until CLK falls. As in the DOE node, rows with unknown levels keep
+# the node only where every resolution of them agrees.
+DOMINO_NODE = """\
+`ifndef LIPIPE_DOMINO_NODE
+`define LIPIPE_DOMINO_NODE
+primitive lipipe_domino_node (output reg NOD, input CLK, input PULL);
+
+	table
+	// CLK PULL : NOD : NOD
+	   0   ?    : ?   : 1;
+	   1   1    : ?   : 0;
+	   1   0    : ?   : -;
+	   1   x    : 0   : 0;
+	   x   0    : 1   : 1;
+	endtable
+
+endprimitive
+`endif
+"""
+
+DOMINO_OR = """\
+`timescale 1ns/1ps
+{node}
+`celldefine
+module {name} ({ports}, CLK, X);
+
+	input {ports};
+	input CLK;
+	output X;
+	wire PULL, NOD;
+
+	// dynamic stage, keeper as a hold
+	or ({pull});
+	lipipe_domino_node (NOD, CLK, PULL);
+
+	// output inverter
+	not (X, NOD);
+
+{{specify}}
+endmodule
+`endcelldefine
+"""
+
 INPUT_NAMES = "ABCDEFGH"
 
-# DOE gates and their number of inputs
+# DOE and Domino gates and their number of inputs
 DOE_GATES = {"lipipe_doenor2_1": 2, "lipipe_doenor4_1": 4}
+DOMINO_GATES = {"lipipe_domor4_1": 4}
 
 
 def doe_inputs(count):
-    """Input pins of a DOE gate with count inputs, A first as in the schematics."""
+    """Input pins of a DOE or Domino gate with count inputs, A first as in the schematics."""
     if not 1 <= count <= len(INPUT_NAMES):
-        raise ValueError(f"a DOE gate has 1 to {len(INPUT_NAMES)} inputs, not {count}")
+        raise ValueError(f"a DOE or Domino gate has 1 to {len(INPUT_NAMES)} inputs, not {count}")
     return list(INPUT_NAMES[:count])
 
 
@@ -129,8 +175,16 @@ def doe_nor(name, count):
     return DOE_NOR.format(node=DOE_NODE, name=name, ports=", ".join(inputs), pull=", ".join(["PULL", *inputs]))
 
 
+def domino_or(name, count):
+    """Model template of a Domino OR gate, with a {specify} field left for the writer."""
+    inputs = doe_inputs(count)
+    return DOMINO_OR.format(node=DOMINO_NODE, name=name, ports=", ".join(inputs),
+                            pull=", ".join(["PULL", *inputs]))
+
+
 MODELS = {"lipipe_cdly": CDLY, "lipipe_bias": BIAS}
 MODELS.update({name: doe_nor(name, count) for name, count in DOE_GATES.items()})
+MODELS.update({name: domino_or(name, count) for name, count in DOMINO_GATES.items()})
 
 
 def entry_at(table, cell, first, second, what="delay"):
@@ -185,8 +239,19 @@ def doe_delay(cell, libraries, related, timing_type, kind):
     return corner_entries(cell, libraries, "Y", related, timing_type, kind, cell.middle)
 
 
-def doe_limit(cell, libraries, pin, related, timing_type, kind):
+def input_limit(cell, libraries, pin, related, timing_type, kind):
     return corner_entries(cell, libraries, pin, related, timing_type, kind, cell.constraint_middle)
+
+
+def falling_window(cell, libraries, pin):
+    """Setup and hold of a falling input against the rise of CLK, which must leave a window at every corner."""
+    setup = input_limit(cell, libraries, pin, "CLK", "setup_rising", "fall_constraint")
+    hold = input_limit(cell, libraries, pin, "CLK", "hold_rising", "fall_constraint")
+    for corner, low, high in zip(CORNERS, setup, hold):
+        if low + high <= 0:
+            raise liberty.LibertyError(f"{cell.name}: the setup {liberty.number(low)} ns and hold "
+                                       f"{liberty.number(high)} ns of {pin} falling leave no window at {corner}")
+    return setup, hold
 
 
 # A falling input's setup and hold both refer to CLK rising, so they share one $setuphold, which
@@ -215,17 +280,38 @@ def doe_specify(cell, libraries):
     lines += ["", f"\t\t// limits at {liberty.number(constraint)} ns on clock and input",
               "\t\t// A rising input is held against CLK and set up against CLKD, so those two stand alone."]
     for pin in cell.inputs:
-        setup = doe_limit(cell, libraries, pin, "CLK", "setup_rising", "fall_constraint")
-        hold = doe_limit(cell, libraries, pin, "CLK", "hold_rising", "fall_constraint")
-        for corner, low, high in zip(CORNERS, setup, hold):
-            if low + high <= 0:
-                raise liberty.LibertyError(f"{cell.name}: the setup {liberty.number(low)} ns and hold "
-                                           f"{liberty.number(high)} ns of {pin} falling leave no window at {corner}")
-        release = doe_limit(cell, libraries, pin, "CLK", "hold_falling", "rise_constraint")
-        capture = doe_limit(cell, libraries, pin, "CLKD", "setup_rising", "rise_constraint")
+        setup, hold = falling_window(cell, libraries, pin)
+        release = input_limit(cell, libraries, pin, "CLK", "hold_falling", "rise_constraint")
+        capture = input_limit(cell, libraries, pin, "CLKD", "setup_rising", "rise_constraint")
         lines += [f"\t\t$setuphold (posedge CLK, negedge {pin}, {triple(*setup)}, {triple(*hold)});",
                   f"\t\t$hold (negedge CLK, posedge {pin}, {triple(*release)});",
                   f"\t\t$setup (posedge {pin}, posedge CLKD, {triple(*capture)});"]
+    lines.append("\tendspecify")
+    return "\n".join(lines) + "\n"
+
+
+# Domino gate timing. Liberty gives the late arcs a rise only, because X falls only as CLK falls.
+# Each input's path takes that one value for both edges, and a fall of X follows the CLK path,
+# whose input moved last.
+def domino_specify(cell, libraries):
+    """Delays from CLK and the late arcs, and each input's window against the rise of CLK."""
+    slew, load = cell.middle
+    rise = corner_entries(cell, libraries, "X", "CLK", "rising_edge", "cell_rise", cell.middle)
+    fall = corner_entries(cell, libraries, "X", "CLK", "falling_edge", "cell_fall", cell.middle)
+    lines = ["\tspecify",
+             f"\t\t// {liberty.number(slew)} ns input transition, {liberty.number(load * 1000)} fF load",
+             f"\t\t(CLK => X) = ({triple(*rise)}, {triple(*fall)});",
+             "",
+             "\t\t// late arcs, which only raise X"]
+    for related in cell.inputs:
+        late = corner_entries(cell, libraries, "X", related, "combinational", "cell_rise", cell.middle)
+        lines.append(f"\t\t({related} => X) = ({triple(*late)});")
+
+    constraint, _ = cell.constraint_middle
+    lines += ["", f"\t\t// limits at {liberty.number(constraint)} ns on clock and input"]
+    for pin in cell.inputs:
+        setup, hold = falling_window(cell, libraries, pin)
+        lines.append(f"\t\t$setuphold (posedge CLK, negedge {pin}, {triple(*setup)}, {triple(*hold)});")
     lines.append("\tendspecify")
     return "\n".join(lines) + "\n"
 
@@ -252,6 +338,8 @@ def write_verilog(outdir, lib_dir):
             header, block = HEADER.format(timing=f", with delays from {sources}"), specify(cell, libraries)
         elif isinstance(cell, cell_list.DoeCell):
             header, block = HEADER.format(timing=f", with delays from {sources}"), doe_specify(cell, libraries)
+        elif isinstance(cell, cell_list.DominoCell):
+            header, block = HEADER.format(timing=f", with delays from {sources}"), domino_specify(cell, libraries)
         else:
             header, block = HEADER.format(timing=""), NO_DELAYS
         path = outdir / f"{name}.v"

@@ -34,9 +34,9 @@ def next_node(clock, delayed, inputs, node):
     return node
 
 
-def apply(rows, clock, delayed, inputs, node):
-    """NOD after one step, by the statetable rows; every row that matches must agree."""
-    levels = [clock, delayed, *inputs]
+def apply(rows, levels, node):
+    """NOD after one step from the statetable's input levels, by its rows; every row that matches must agree.
+    The Domino tests use it too."""
     results = set()
     for row in rows:
         pattern, _, output = (part.strip() for part in row.split(":"))
@@ -51,19 +51,19 @@ def test_statetable_follows_the_gate(cell):
     table = doe.statetable(cell)
     assert table.inputs == ["CLK", "CLKD", *cell.inputs] and table.states == ["NOD"]
     for clock, delayed, node, *inputs in itertools.product((0, 1), repeat=3 + len(cell.inputs)):
-        assert apply(table.rows, clock, delayed, inputs, node) == next_node(clock, delayed, inputs, node)
+        assert apply(table.rows, [clock, delayed, *inputs], node) == next_node(clock, delayed, inputs, node)
 
 
 def test_statetable_row_that_does_not_follow_the_gate():
     rows = doe.statetable(NOR2).rows
     rows[-1] = rows[-1].replace(": N", ": H")
-    assert apply(rows, 1, 0, (0, 0), 0) != next_node(1, 0, (0, 0), 0)
+    assert apply(rows, [1, 0, 0, 0], 0) != next_node(1, 0, (0, 0), 0)
 
 
 def test_statetable_rows_that_disagree():
     rows = doe.statetable(NOR2).rows + ["H - H H : - : H"]
     with pytest.raises(AssertionError, match="matches rows giving"):
-        apply(rows, 1, 0, (1, 1), 1)
+        apply(rows, [1, 0, 1, 1], 1)
 
 
 def test_statetable_text():
@@ -130,10 +130,10 @@ def test_rising_output_just_inside_and_past_its_rail(final, settled):
     run = run_for(NOR2)
     figures = edge_figures(0, "rise", final)
     if settled:
-        assert run.edge(figures, 0, "rise", "rise", "here")["final"] == final
+        assert run.edge(figures, 0, "rise", "here")["final"] == final
     else:
         with pytest.raises(doe.DoeError, match="Y ends at"):
-            run.edge(figures, 0, "rise", "rise", "here")
+            run.edge(figures, 0, "rise", "here")
 
 
 @pytest.mark.parametrize("final, settled", [(0.0239, True), (0.0241, False)])
@@ -141,26 +141,27 @@ def test_falling_output_just_inside_and_past_its_rail(final, settled):
     run = run_for(NOR2)
     figures = edge_figures(0, "fall", final)
     if settled:
-        run.edge(figures, 0, "fall", "fall", "here")
+        run.edge(figures, 0, "fall", "here")
     else:
         with pytest.raises(doe.DoeError, match="Y ends at"):
-            run.edge(figures, 0, "fall", "fall", "here")
+            run.edge(figures, 0, "fall", "here")
 
 
 @pytest.mark.parametrize("quantity", ["delay", "slew"])
 def test_edge_that_took_no_time(quantity):
     figures = edge_figures(0, "rise", 1.2, **{quantity: 0.0})
     with pytest.raises(doe.DoeError, match=f"{quantity} is 0"):
-        run_for(NOR2).edge(figures, 0, "rise", "rise", "here")
+        run_for(NOR2).edge(figures, 0, "rise", "here")
 
 
-def leakage_results(run, node=None, power=250e-12):
+def leakage_results(run, node=None, power=250e-12, state=0):
+    """Every leakage job of a DOE or Domino run, with NOD at node in the given state if node is set."""
     results = {}
-    for number, state in enumerate(run.states):
-        level = run.corner.vdd if state.node else 0.0
+    for number, each in enumerate(run.states):
+        level = run.corner.vdd if each.node else 0.0
         results[f"{run.prefix()}/leakage_{number}"] = {"leakage": power, "v(xcell.nod)": level}
     if node is not None:
-        results[f"{run.prefix()}/leakage_0"]["v(xcell.nod)"] = node
+        results[f"{run.prefix()}/leakage_{state}"]["v(xcell.nod)"] = node
     return results
 
 
@@ -178,6 +179,17 @@ def test_state_that_draws_no_power():
     run = run_for(NOR2)
     with pytest.raises(doe.DoeError, match="draws no power"):
         run.leakage(leakage_results(run, power=0.0))
+
+
+@pytest.mark.parametrize("charges", [[1.5e-3, 2.5e-3], [2.5e-3, 1.5e-3]])
+def test_span_holds_the_least_and_greatest_charge(charges):
+    assert run_for(NOR2).span("A", charges) == (1.5e-3, 2.5e-3)
+
+
+@pytest.mark.parametrize("charges", [[1.5e-3, 0.0], [0.0, 1.5e-3], [1.5e-3, -1e-9]])
+def test_span_with_an_edge_that_took_no_charge(charges):
+    with pytest.raises(doe.DoeError, match="tt/lipipe_doenor2_1: A took no charge on some edge"):
+        run_for(NOR2).span("A", charges)
 
 
 def test_garbled_leakage_output():

@@ -61,10 +61,11 @@ def bench(name, inputs, vectors):
     return "\n".join(lines)
 
 
-def compile_models(program, *sources):
+def compile_models(program, *sources, options=()):
+    """Compiles with every warning on; the Domino tests use it too."""
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is needed for this test and was not found"
-    compiled = subprocess.run(["iverilog", "-Wall", "-o", str(program), *map(str, sources)],
+    compiled = subprocess.run(["iverilog", "-Wall", *options, "-o", str(program), *map(str, sources)],
                               capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
     return compiled

@@ -1,9 +1,10 @@
-"""Setup and hold constraints of the DOE gates' inputs.
+"""Setup and hold constraints of the dynamic gates' inputs.
 
-Each input gets four checks against CLK and CLKD, one ngspice job a check, with the other inputs low and the
-middle load on Y. Every point of a table is found by bisection inside the job's .control block: the deck first
-shows a pass at one end of the bracket and a fail at the other, then halves the bracket a fixed number of times
-and prints the last passing value. The checks that relate to CLK drive CLKD from the gate's own lipipe_cdly.
+Each input of a DOE gate gets four checks against CLK and CLKD, and each input of a Domino gate two against CLK,
+one ngspice job a check, with the other inputs low and a fixed load on the output. Every point of a table is
+found by bisection inside the job's .control block: the deck first shows a pass at one end of the bracket and a
+fail at the other, then halves the bracket a fixed number of times and prints the last passing value. The DOE
+checks that relate to CLK drive CLKD from the gate's own lipipe_cdly.
 
 The first input is run over the whole grid. The inputs are equal devices on the NOD and FOOT straps and differ
 only in their wiring, so each other input is run at the middle of the grid, and its table is the first input's
@@ -16,7 +17,8 @@ from dataclasses import dataclass
 from lipipe.characterise import deck, liberty
 from lipipe.characterise import edge as input_edge
 from lipipe.characterise.corners import ROOT
-from lipipe.characterise.library import BIAS_FIXTURE
+from lipipe.characterise.library import BIAS_FIXTURE, DominoCell
+from lipipe.characterise.tables import slowest
 from lipipe.lef import read_pininfo
 
 SCHEMATICS = ROOT / "cells"
@@ -55,6 +57,13 @@ class Check:
     related: str
     related_edge: str
     data_edge: str
+    # A pass is the output rising in time after the timer's rise and ending high ("in_time"), the output
+    # staying low ("low"), or the output staying high until the timer falls ("high").
+    verdict: str
+    output: str = "Y"
+    timer: str = "CLKD"
+    # the output's load: the middle, lightest or heaviest of the cell's grid
+    load: str = "middle"
 
     @property
     def setup(self):
@@ -68,17 +77,39 @@ class Check:
 
 
 CHECKS = (
-    Check("setup_rising_clk", "setup_rising", "CLK", "rise", "fall"),
-    Check("hold_rising_clk", "hold_rising", "CLK", "rise", "fall"),
-    Check("hold_falling_clk", "hold_falling", "CLK", "fall", "rise"),
-    Check("setup_rising_clkd", "setup_rising", "CLKD", "rise", "rise"),
+    Check("setup_rising_clk", "setup_rising", "CLK", "rise", "fall", "in_time"),
+    Check("hold_rising_clk", "hold_rising", "CLK", "rise", "fall", "low"),
+    Check("hold_falling_clk", "hold_falling", "CLK", "fall", "rise", "high"),
+    Check("setup_rising_clkd", "setup_rising", "CLKD", "rise", "rise", "low"),
 )
+
+# A Domino input that falls before CLK rises leaves X low, and one that falls after X has risen leaves it high,
+# so the same two checks as the DOE gate's against CLK have their verdicts the other way round. An input that
+# rises near either edge of CLK ends with the same X whichever comes first, so it needs no check.
+#
+# A Liberty limit cannot follow the load, so each must hold over the whole load index. A light X follows a droop
+# of NOD most closely, and in runs of these decks on the extracted cell at 0.5 fF and 30 fF the setup was longer
+# at 0.5 fF at every point of the grid at tt, ss and ff. The hold was longer at 30 fF for inputs that fall in
+# 0.01 or 0.08 ns but at 0.5 fF for those that fall in 0.5 ns, so it is run at both ends and the table keeps the
+# longer.
+DOMINO_CHECKS = (
+    Check("setup_rising_clk", "setup_rising", "CLK", "rise", "fall", "low", output="X", timer="CLK",
+          load="lightest"),
+    Check("hold_rising_clk", "hold_rising", "CLK", "rise", "fall", "in_time", output="X", timer="CLK",
+          load="lightest"),
+    Check("hold_rising_clk_heavy", "hold_rising", "CLK", "rise", "fall", "in_time", output="X", timer="CLK",
+          load="heaviest"),
+)
+
+
+def checks_of(cell):
+    return DOMINO_CHECKS if isinstance(cell, DominoCell) else CHECKS
 
 
 @dataclass(frozen=True)
 class Layout:
-    """Times of one point's deck in s. related is the 50% time of the related edge, and Y is judged from
-    window on."""
+    """Times of one point's deck in s. related is the 50% time of the related edge, and the output is judged
+    from window on."""
     related: float
     window: float
     stop: float
@@ -118,57 +149,59 @@ def layout(check, vdd, related_slew, data_slew, settle):
     after = max(r - r_half, far + reach(data_slew)) + settle
 
     # CLK rises; the data edge is placed around it
-    if check.name in ("setup_rising_clk", "hold_rising_clk"):
+    if (check.related, check.related_edge) == ("CLK", "rise"):
         related = start + near + half(data_slew)
         failing, passing = (-far, near) if check.setup else (-near, far)
         clk = input_edge.wave(vdd, related_slew, related - r_half)
         return Layout(related, related, related + after, failing, passing, clk)
 
     # CLK rises, Y settles high, then CLK falls near the data edge
-    if check.name == "hold_falling_clk":
+    if (check.related, check.related_edge) == ("CLK", "fall"):
         window = start + r + settle
         related = window + far + half(data_slew)
         clk = input_edge.wave(vdd, related_slew, start, related - r_half)
         return Layout(related, window, related + after, -far, near, clk)
 
     # CLK is high long before CLKD rises from its own source
-    if check.name == "setup_rising_clkd":
+    if (check.related, check.related_edge) == ("CLKD", "rise"):
         related = start + r + CLEAR + far + half(data_slew)
         clk = input_edge.wave(vdd, related_slew, start)
         clkd = input_edge.wave(vdd, related_slew, related - r_half)
         return Layout(related, related - r_half, related + after, -far, far, clk, clkd)
 
-    raise ValueError(f"unknown check {check.name!r}")
+    raise ValueError(f"check {check.name!r} relates to the {check.related_edge} of {check.related}, which has no "
+                     "layout")
 
 
 def verdict_lines(check, vdd, times, suffix):
     """ngspice lines that set the const vector verdict to 1 when the run passes, else 0."""
     half = deck.DELAY_THRESHOLD * vdd
     level = f"level_{suffix}"
-    edge = f"clkd_{suffix}"
+    edge = f"{check.timer.lower()}_{suffix}"
+    output, timer = check.output, check.timer
 
-    # Y rises in time and stays high. find interpolates between time points, where max would miss up to a
-    # step of the rise.
-    if check.name == "setup_rising_clk":
-        return [f"meas tran {edge} when v(CLKD)={deck.number(half)} rise=1",
+    # output rises in time and stays high. find interpolates between time points, where max would miss up
+    # to a step of the rise.
+    if check.verdict == "in_time":
+        return [f"meas tran {edge} when v({timer})={deck.number(half)} rise=1",
                 f"let until = {edge} + {deck.number(LATE_SHARE)} * reference",
-                f"meas tran {level} find v(Y) at=$&until",
-                f"meas tran end_{suffix} find v(Y) at={deck.number(times.stop)}",
+                f"meas tran {level} find v({output}) at=$&until",
+                f"meas tran end_{suffix} find v({output}) at={deck.number(times.stop)}",
                 f"let verdict = ({level} ge {deck.number(half)}) & "
                 f"(end_{suffix} ge {deck.number(HIGH_SHARE * vdd)})"]
 
-    # Y stays low
-    if check.name in ("hold_rising_clk", "setup_rising_clkd"):
-        return [f"meas tran {level} max v(Y) from={deck.number(times.window)} to={deck.number(times.stop)}",
+    # output stays low
+    if check.verdict == "low":
+        return [f"meas tran {level} max v({output}) from={deck.number(times.window)} to={deck.number(times.stop)}",
                 f"let verdict = {level} lt {deck.number(LOW_SHARE * vdd)}"]
 
-    # Y stays high until CLKD falls
-    if check.name == "hold_falling_clk":
-        return [f"meas tran {edge} when v(CLKD)={deck.number(half)} fall=1",
-                f"meas tran {level} min v(Y) from={deck.number(times.window)} to=$&{edge}",
+    # output stays high until the timer falls
+    if check.verdict == "high":
+        return [f"meas tran {edge} when v({timer})={deck.number(half)} fall=1",
+                f"meas tran {level} min v({output}) from={deck.number(times.window)} to=$&{edge}",
                 f"let verdict = {level} gt {deck.number(HIGH_SHARE * vdd)}"]
 
-    raise ValueError(f"unknown check {check.name!r}")
+    raise ValueError(f"unknown verdict {check.verdict!r} of check {check.name!r}")
 
 
 def points(cell):
@@ -205,14 +238,18 @@ def trial_lines(check, vdd, times, data_slew, slot, suffix):
     return lines + verdict_lines(check, vdd, times, suffix) + ["destroy all"]
 
 
-def reference_lines(vdd, times, index):
-    """CLKD to Y rise with the data pin low throughout, for the setup against CLK."""
+def reference_lines(check, vdd, times, index):
+    """Timer to output rise with the data pin held where the check passes: at its level after the edge for a
+    setup, as a DOE gate's against CLK, and before it for a hold, as a Domino gate's."""
     level = deck.number(deck.DELAY_THRESHOLD * vdd)
-    return ["alter @vdata[pwl] = [ 0 0 1 0 ]",
+    high = (check.data_edge == "rise") == check.setup
+    data = deck.number(vdd if high else 0.0)
+    timer, output = check.timer.lower(), check.output.lower()
+    return [f"alter @vdata[pwl] = [ 0 {data} 1 {data} ]",
             f"tran 1e-12 {deck.number(times.stop + deck.TAIL)} 0 {deck.number(deck.MAX_STEP)}",
-            f"meas tran reference_clkd_{index} when v(CLKD)={level} rise=1",
-            f"meas tran reference_y_{index} when v(Y)={level} rise=1",
-            f"let reference_{index} = reference_y_{index} - reference_clkd_{index}",
+            f"meas tran reference_{timer}_{index} when v({check.timer})={level} rise=1",
+            f"meas tran reference_{output}_{index} when v({check.output})={level} rise=1",
+            f"let reference_{index} = reference_{output}_{index} - reference_{timer}_{index}",
             "destroy all"]
 
 
@@ -256,6 +293,14 @@ def bisection_lines(check, vdd, times, data_slew, slot, index, label, steps):
     return lines + ["end"]
 
 
+def load_of(cell, check):
+    """The check's load on the output in pF."""
+    loads = {"middle": cell.middle[1], "lightest": cell.loads[0], "heaviest": cell.loads[-1]}
+    if check.load not in loads:
+        raise ValueError(f"unknown load {check.load!r} of check {check.name!r}")
+    return loads[check.load]
+
+
 def table_deck(cell, corner, netlists, pin, check, grid):
     """The deck of one check of one input over the grid of (related slew, data slew) points."""
     vdd = corner.vdd
@@ -266,22 +311,24 @@ def table_deck(cell, corner, netlists, pin, check, grid):
     # supply, clocks and the data pin
     lines.append(f"vdd VDD 0 {deck.number(vdd)}")
     lines.append("vclk CLK 0 pwl(0 0 1 0)")
-    if check.related == "CLK":
-        delay_ports = read_pininfo(SCHEMATICS / "lipipe_cdly.cdl", "lipipe_cdly")
-        lines += [line.replace("{vdd}", deck.number(vdd)) for line in BIAS_FIXTURE]
-        lines.append("xdelay " + " ".join("0" if port == "VSS" else port for port in delay_ports) + " lipipe_cdly")
-    else:
-        lines.append("vclkd CLKD 0 pwl(0 0 1 0)")
+    if "CLKD" in ports:
+        if check.related == "CLK":
+            delay_ports = read_pininfo(SCHEMATICS / "lipipe_cdly.cdl", "lipipe_cdly")
+            lines += [line.replace("{vdd}", deck.number(vdd)) for line in BIAS_FIXTURE]
+            lines.append("xdelay " + " ".join("0" if port == "VSS" else port for port in delay_ports)
+                         + " lipipe_cdly")
+        else:
+            lines.append("vclkd CLKD 0 pwl(0 0 1 0)")
     lines.append("vdata DATA 0 pwl(0 0 1 0)")
 
     # the gate, other inputs low
     nodes = {"VSS": "0", pin: "DATA"}
     nodes.update({other: "0" for other in cell.inputs if other != pin})
     lines.append(deck.instance(cell.name, ports, nodes))
-    lines.append(f"cload Y 0 {deck.number(cell.middle[1] * 1e-12)}")
+    lines.append(f"cload {check.output} 0 {deck.number(load_of(cell, check) * 1e-12)}")
 
     # Vectors made before the first transient live in the const plot, so they outlast each run's plot.
-    lines += ["", ".control", "save Y CLKD"]
+    lines += ["", ".control", f"save {check.output} {check.timer}"]
     state = ["verdict", "value", "start", "until", "passing", "failing", "reference"]
     related_slews = sorted({related for related, _ in grid})
     data_slews = sorted({data for _, data in grid})
@@ -302,10 +349,10 @@ def table_deck(cell, corner, netlists, pin, check, grid):
             lines.append(f"alter @vclkd[pwl] = {times.clkd}")
 
         # reference delay
-        if check.name == "setup_rising_clk":
+        if check.verdict == "in_time":
             related_slot = related_slews.index(related_slew)
             if (related_slew, data_slew) == next(point for point in grid if point[0] == related_slew):
-                lines += reference_lines(vdd, times, related_slot)
+                lines += reference_lines(check, vdd, times, related_slot)
                 expected.append(f"reference_{related_slot}")
             lines.append(f"let reference = reference_{related_slot}")
 
@@ -354,7 +401,7 @@ def jobs(cell, corner, netlists, prefix):
     """One job a check and input: (name, deck text, names of the figures it must print)."""
     found = []
     for pin in cell.inputs:
-        for check in CHECKS:
+        for check in checks_of(cell):
             text, expected = table_deck(cell, corner, netlists, pin, check, grid_of(cell, pin))
             found.append((job_name(prefix, pin, check), text, expected))
     return found
@@ -395,11 +442,11 @@ def job_figures(cell, results, prefix, pin, check):
     if name not in results:
         raise ConstraintError(f"{name} has no figures; its job did not run")
     figures = results[name]
-    if check.name == "setup_rising_clk":
+    if check.verdict == "in_time":
         related_slews = sorted({related for related, _ in grid_of(cell, pin)})
         for index in range(len(related_slews)):
             if figure(figures, f"reference_{index}", name) <= 0:
-                raise ConstraintError(f"{name}: Y rose before CLKD in reference run {index}")
+                raise ConstraintError(f"{name}: {check.output} rose before {check.timer} in reference run {index}")
     return name, figures
 
 
@@ -411,14 +458,15 @@ def read(cell, corner, results, prefix):
     found = {}
 
     # first input over the whole grid
+    checks = checks_of(cell)
     whole = {}
-    for check in CHECKS:
+    for check in checks:
         name, figures = job_figures(cell, results, prefix, first, check)
         whole[check.name] = values(figures, check, points(cell), name)
 
     for pin in cell.inputs:
         tables = {}
-        for check in CHECKS:
+        for check in checks:
             grid = whole[check.name]
             if pin != first:
                 name, figures = job_figures(cell, results, prefix, pin, check)
@@ -428,12 +476,17 @@ def read(cell, corner, results, prefix):
                                           f"more than {SHIFT_LIMIT * 1000:g} ps, so {first}'s table does not "
                                           f"describe {pin}")
                 grid = {point: value + shift for point, value in grid.items()}
-            tables[check.name] = liberty.Table(list(slews), list(slews),
-                                               [[grid[(r, d)] for d in slews] for r in slews])
+            tables[check.name] = [[grid[(r, d)] for d in slews] for r in slews]
 
-        # An input fall that passed both checks would give Y both ways, so setup and hold of the falling input
-        # cannot add up to less than zero. A negative sum means a swapped edge or sign.
-        setup, hold = tables["setup_rising_clk"], tables["hold_rising_clk"]
+        # checks of one table at several loads keep the longest limit
+        merged = {}
+        for check in checks:
+            merged.setdefault((check.related, check.timing_type, check.table), []).append(tables[check.name])
+        limits = {key: liberty.Table(list(slews), list(slews), slowest(rows)) for key, rows in merged.items()}
+
+        # An input fall that passed both checks would give the output both ways, so setup and hold of the falling
+        # input cannot add up to less than zero. A negative sum means a swapped edge or sign.
+        setup, hold = limits[("CLK", "setup_rising", "fall")], limits[("CLK", "hold_rising", "fall")]
         for i, related in enumerate(slews):
             for j, data in enumerate(slews):
                 if setup.values[i][j] + hold.values[i][j] < 0:
@@ -441,6 +494,6 @@ def read(cell, corner, results, prefix):
                                           f"setup of {setup.values[i][j]:.4g} ns and the hold of "
                                           f"{hold.values[i][j]:.4g} ns leave no window")
 
-        found[pin] = [liberty.Constraint(check.related, check.timing_type, **{check.table: tables[check.name]})
-                      for check in CHECKS]
+        found[pin] = [liberty.Constraint(related, timing_type, **{table: limit})
+                      for (related, timing_type, table), limit in limits.items()]
     return found

@@ -20,6 +20,10 @@ AC_FREQUENCY = 1e6
 # The run goes on a little past the last window, because meas cannot find a value at the stop time.
 TAIL = 20e-12
 
+# figures of a window that moves the output, and how close to its rail the output must end
+QUANTITIES = ("delay", "slew", "supply", "input", "final")
+SETTLED_SHARE = 0.02
+
 
 @dataclass(frozen=True)
 class Point:
@@ -101,7 +105,7 @@ def arc_deck(cell, ports, arc, state, corner, points, netlists, max_step=MAX_STE
         for edge, begin, finish in (("rise", times.start, times.middle), ("fall", times.middle, times.end)):
             out = output_edge(arc.sense, edge)
             first, second = (low, high) if out == "rise" else (high, low)
-            names = [f"{quantity}_{edge}_{index}" for quantity in ("delay", "slew", "supply", "input", "final")]
+            names = [f"{quantity}_{edge}_{index}" for quantity in QUANTITIES]
             delay, slew, supply, charge, final = names
             lines += [
                 f"meas tran {delay} trig v({arc.related}) val={number(half)} {edge}=1 "

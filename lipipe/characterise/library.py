@@ -1,6 +1,7 @@
 """What the characteriser measures on each cell of the library."""
 
 from dataclasses import dataclass
+from typing import ClassVar
 
 # index grids, input transition in ns by output load in pF
 SLEWS = (0.01, 0.03, 0.08, 0.2, 0.5)
@@ -41,9 +42,8 @@ CONSTRAINT_SLEWS = (0.01, 0.08, 0.5)
 
 
 @dataclass(frozen=True)
-class DoeCell:
-    """A DOE gate. NOD precharges while CLK and CLKD are both low, falls while CLK and any input
-    are high, and holds otherwise; Y is CLKD and NOD."""
+class DynamicCell:
+    """A footed dynamic gate whose inputs pull its node NOD down while CLK is high."""
     name: str
     inputs: tuple
     slews: tuple = SLEWS
@@ -62,6 +62,22 @@ class DoeCell:
         """Clock and input transition at the middle of the constraint grid."""
         slew = self.constraint_slews[len(self.constraint_slews) // 2]
         return slew, slew
+
+
+@dataclass(frozen=True)
+class DoeCell(DynamicCell):
+    """A DOE gate. NOD precharges while CLK and CLKD are both low, falls while CLK and any input
+    are high, and holds otherwise; Y is CLKD and NOD."""
+    clocks: ClassVar[tuple] = ("CLK", "CLKD")
+    output: ClassVar[str] = "Y"
+
+
+@dataclass(frozen=True)
+class DominoCell(DynamicCell):
+    """A Domino gate. NOD precharges while CLK is low, falls while CLK and any input are high,
+    and is kept otherwise; X is the inverse of NOD."""
+    clocks: ClassVar[tuple] = ("CLK",)
+    output: ClassVar[str] = "X"
 
 
 @dataclass(frozen=True)
@@ -91,6 +107,7 @@ CELLS = {
     ),
     "lipipe_doenor2_1": DoeCell("lipipe_doenor2_1", ("A", "B")),
     "lipipe_doenor4_1": DoeCell("lipipe_doenor4_1", ("A", "B", "C", "D")),
+    "lipipe_domor4_1": DominoCell("lipipe_domor4_1", ("A", "B", "C", "D")),
 }
 
 

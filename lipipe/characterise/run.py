@@ -13,7 +13,7 @@ import re
 from dataclasses import dataclass
 
 from lipipe.characterise import corners as corner_list
-from lipipe.characterise import constraints, deck, doe, liberty, measure, ngspice, tables
+from lipipe.characterise import constraints, deck, doe, domino, liberty, measure, ngspice, tables
 from lipipe.characterise import library as cell_list
 from lipipe.lef import read_pininfo
 
@@ -21,10 +21,6 @@ GENERATOR = "python -m lipipe lib, the characteriser in lipipe/characterise"
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 SCHEMATICS = ROOT / "cells"
 
-# each window must end with the output this close to its rail
-SETTLED_SHARE = 0.02
-
-QUANTITIES = ("delay", "slew", "supply", "input", "final")
 DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
 SUPPLIES = ("VDD", "VSS")
 
@@ -65,13 +61,13 @@ def _run(job, folder):
 # reading a point
 
 def point_figures(figures, index, edge):
-    return {quantity: figures[f"{quantity}_{edge}_{index}"] for quantity in QUANTITIES}
+    return {quantity: figures[f"{quantity}_{edge}_{index}"] for quantity in deck.QUANTITIES}
 
 
 def check_point(values, vdd, out_edge, where):
     """An edge counts only when the output crossed, took time, and settled at its rail."""
     target = vdd if out_edge == "rise" else 0.0
-    if abs(values["final"] - target) > SETTLED_SHARE * vdd:
+    if abs(values["final"] - target) > deck.SETTLED_SHARE * vdd:
         raise CharacteriseError(f"{where}: the output ends at {values['final']:.4g} V, not at {target:g} V; "
                                 "the window is too short for this point")
     for quantity in ("delay", "slew"):
@@ -291,7 +287,7 @@ def characterise(out_dir, netlist_dir, lef_dir, run_dir, workers=None, corners=N
     names = names or sorted(cell_list.CELLS)
     workers = workers or default_workers()
 
-    runs, doe_runs = [], []
+    runs, doe_runs, domino_runs = [], [], []
     for corner in corners:
         for name in names:
             cell = cell_list.CELLS[name]
@@ -300,17 +296,25 @@ def characterise(out_dir, netlist_dir, lef_dir, run_dir, workers=None, corners=N
             elif isinstance(cell, cell_list.DoeCell):
                 doe_runs.append(doe.DoeRun(cell, corner, [netlist(netlist_dir, cell.name)],
                                            SCHEMATICS / f"{cell.name}.cdl"))
+            elif isinstance(cell, cell_list.DominoCell):
+                domino_runs.append(domino.DominoRun(cell, corner, [netlist(netlist_dir, cell.name)],
+                                                    SCHEMATICS / f"{cell.name}.cdl"))
 
-    # The DOE gates have no second round, so their jobs share the first one's pool. Their constraint decks
-    # drive CLKD from the gate's own delay cell and bias. They are the longest jobs, so they start first.
-    constraint_jobs, doe_jobs = [], []
+    # The dynamic gates have no second round, so their jobs share the first one's pool. The DOE gates'
+    # constraint decks drive CLKD from the gate's own delay cell and bias. The constraint decks are the longest
+    # jobs, so they start first.
+    constraint_jobs, gate_jobs = [], []
     for run in doe_runs:
         paths = [netlist(netlist_dir, name) for name in (run.cell.name, "lipipe_cdly", "lipipe_bias")]
         constraint_jobs += [Job(name, text, expected) for name, text, expected
                             in constraints.jobs(run.cell, run.corner, paths, run.prefix())]
-        doe_jobs += [Job(name, text, expected) for name, text, expected in run.jobs()]
+        gate_jobs += [Job(name, text, expected) for name, text, expected in run.jobs()]
+    for run in domino_runs:
+        constraint_jobs += [Job(name, text, expected) for name, text, expected
+                            in constraints.jobs(run.cell, run.corner, run.netlists, run.prefix())]
+        gate_jobs += [Job(name, text, expected) for name, text, expected in run.jobs()]
     constraint_jobs.sort(key=lambda job: len(job.expected), reverse=True)
-    results = run_jobs(constraint_jobs + doe_jobs + [job for run in runs for job in run.first_jobs()], run_dir,
+    results = run_jobs(constraint_jobs + gate_jobs + [job for run in runs for job in run.first_jobs()], run_dir,
                        workers)
     for run in runs:
         run.collect(results)
@@ -328,8 +332,8 @@ def characterise(out_dir, netlist_dir, lef_dir, run_dir, workers=None, corners=N
             if isinstance(cell, cell_list.TimedCell):
                 run = next(run for run in runs if run.cell is cell and run.corner is corner)
                 library_cells.append(run.liberty_cell(results, lef_dir))
-            elif isinstance(cell, cell_list.DoeCell):
-                run = next(run for run in doe_runs if run.cell is cell and run.corner is corner)
+            elif isinstance(cell, (cell_list.DoeCell, cell_list.DominoCell)):
+                run = next(run for run in doe_runs + domino_runs if run.cell is cell and run.corner is corner)
                 checks = constraints.read(cell, corner, results, run.prefix())
                 library_cells.append(run.liberty_cell(results, area(lef_dir, cell.name), checks))
             else:
@@ -339,4 +343,4 @@ def characterise(out_dir, netlist_dir, lef_dir, run_dir, workers=None, corners=N
         path = out_dir / f"lipipe_{corner.name}.lib"
         path.write_text(text)
         written.append(path)
-    return written, runs + doe_runs
+    return written, runs + doe_runs + domino_runs
