@@ -1,17 +1,20 @@
-"""KPDN of the DOE gates from their schematics.
+"""KPDN of the dynamic gates from their schematics.
 
 KPDN is the keeper's W/L over that of the pull-down path, the footer in series with the inputs in parallel, taken
 at the minimum length (nanopipeline thesis, section 2.2.1). The devices are found by their nets in the CDL, so the
-figure follows any change of size, and a schematic that does not have the expected form stops the script.
+figure follows any change of size, and a schematic that does not have the expected form stops the script. A DOE
+gate's keeper is driven by KB from its own inverter, and the Domino OR4's by its output X.
 """
 
+import argparse
 import pathlib
 import sys
 
 from lipipe.schematic import SchematicError, read_subcircuit
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-GATES = {"nor4": "lipipe_doenor4_1", "nor2": "lipipe_doenor2_1"}
+# cell and keeper gate of each figure prefix
+GATES = {"nor4": ("lipipe_doenor4_1", "KB"), "nor2": ("lipipe_doenor2_1", "KB"), "or4": ("lipipe_domor4_1", "X")}
 MINIMUM_LENGTH_UM = 0.13
 
 
@@ -19,7 +22,7 @@ def joins(device, one, other):
     return {device.drain, device.source} == {one, other}
 
 
-def kpdn(path, cell):
+def kpdn(path, cell, keeper_gate="KB"):
     ports, devices = read_subcircuit(path, cell)
     devices = list(devices.values())
     if "CLK" not in ports:
@@ -45,9 +48,9 @@ def kpdn(path, cell):
 
     # keeper
     keeper = [device for device in devices
-              if device.band == "pmos" and device.gate == "KB" and joins(device, "NOD", "VDD")]
+              if device.band == "pmos" and device.gate == keeper_gate and joins(device, "NOD", "VDD")]
     if not keeper:
-        raise SchematicError(f"{path}: {cell} has no keeper on KB from NOD to VDD")
+        raise SchematicError(f"{path}: {cell} has no keeper on {keeper_gate} from NOD to VDD")
     lengths = {round(device.l, 6) for device in keeper}
     if len(lengths) > 1:
         raise SchematicError(f"{path}: the keeper devices of {cell} differ in length")
@@ -61,11 +64,19 @@ def kpdn(path, cell):
 
 
 def main(arguments):
-    schematics = ROOT / "cells"
-    if arguments:
-        schematics = pathlib.Path(arguments[0])
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("schematics", nargs="?", type=pathlib.Path, default=ROOT / "cells",
+                        help="folder of the CDL files, cells/ by default")
+    parser.add_argument("--gates", default=",".join(GATES),
+                        help=f"figure prefixes with commas between them, from {', '.join(GATES)}; all by default")
+    options = parser.parse_args(arguments)
+    chosen = options.gates.split(",")
+    unknown = [prefix for prefix in chosen if prefix not in GATES]
+    if unknown or len(set(chosen)) != len(chosen):
+        parser.error(f"--gates {options.gates} must name each of {', '.join(GATES)} at most once")
+
     try:
-        figures = {prefix: kpdn(schematics / f"{cell}.cdl", cell) for prefix, cell in GATES.items()}
+        figures = {prefix: kpdn(options.schematics / f"{GATES[prefix][0]}.cdl", *GATES[prefix]) for prefix in chosen}
     except SchematicError as error:
         print(f"doe_kpdn: {error}", file=sys.stderr)
         return 1

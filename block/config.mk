@@ -8,7 +8,7 @@ export SYNTH_NETLIST_FILES = block/$(DESIGN_NAME).v
 export SDC_FILE = block/$(DESIGN_NAME).sdc
 
 # lipipe views
-LIPIPE_CELLS = lipipe_bias lipipe_cdly lipipe_doenor2_1 lipipe_doenor4_1
+LIPIPE_CELLS = lipipe_bias lipipe_cdly lipipe_doenor2_1 lipipe_doenor4_1 lipipe_domor4_1
 LIPIPE_LIBERTY ?= lib/lipipe_tt.lib
 
 export ADDITIONAL_LEFS = $(foreach cell,$(LIPIPE_CELLS),lef/$(cell).lef)

@@ -1,0 +1,16 @@
+* the Domino OR4 case with its keeper in two devices of the same length
+
+.SUBCKT lipipe_domor4_1 A B C D CLK X VDD VSS
+*.PININFO A:I B:I C:I D:I CLK:I X:O VDD:B VSS:B
+MNF FOOT CLK VSS VSS sg13_lv_nmos m=2 w=0.6u l=0.13u ng=1
+MNA NOD A FOOT VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
+MNB NOD B FOOT VSS sg13_lv_nmos m=1 w=600n l=130n ng=1
+MNC FOOT C NOD VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
+MND NOD D FOOT VSS sg13_lv_nmos m=1
++ w=0.6u l=0.13u ng=1
+MPC NOD CLK VDD VDD sg13_lv_pmos m=1 w=2.24u l=0.13u ng=2
+MPK VDD X NOD VDD sg13_lv_pmos m=1 w=0.15u l=1.5u ng=1
+MPK2 NOD X VDD VDD sg13_lv_pmos m=1 w=0.15u l=1.5u ng=1
+MPX X NOD VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MNX X NOD VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+.ENDS

@@ -4,9 +4,10 @@ This folder holds the block that OpenROAD-flow-scripts places and routes with ou
 platform. For now it is `pin_access`, which shows that the router reaches every pin of every row cell however the cell
 stands and whatever stands beside it. It has two parts. The line is one `lipipe_bias` driving VBN and VBP of ten
 `lipipe_cdly` in series, and the flow places it. Two rows of the core are placed from our table instead. They hold each
-of the four row cells in R0 and MY in an unflipped row and in MX and R180 in a flipped row, beside kit cells and beside
+of the five row cells in R0 and MY in an unflipped row and in MX and R180 in a flipped row, beside kit cells and beside
 each other, with delay cells abutting on purpose. Each DOE gate takes CLK and CLKD around one of the delay cells, and
-its unused inputs are tied low by a kit `sg13g2_tielo`. Every signal pin of every lipipe instance is on a net, so the
+its unused inputs are tied low by a kit `sg13g2_tielo`. Two Domino OR4 in series at each end of a row run on
+the row's clock, and the second one drives input B of the row's last NOR4. Every signal pin of every lipipe instance is on a net, so the
 router has to reach it. The block shows that the cells route and pass the sign-off's DRC and LVS, and it is not a
 working chain. The demonstrator's chains will join it as a second design that shares `config.mk` and the Tcl hooks.
 
@@ -35,7 +36,7 @@ of `block/` has changed. To try another Liberty file, remove the stamp first, fo
 
 The netlist is read through `SYNTH_NETLIST_FILES`, so synthesis only copies it. The nets are marked do-not-touch
 before the floorplan, because the chain netlist is later written from this Verilog and the routed block's
-parasitics, and a buffer added by the flow would break that match. The flow therefore ends with the 41 instances of
+parasitics, and a buffer added by the flow would break that match. The flow therefore ends with the 45 instances of
 the Verilog plus the platform's fill and decap cells.
 
 The clock in `pin_access.sdc` is virtual. Every lipipe stage takes its own clock net, and with the clock on the CLK
@@ -54,11 +55,12 @@ an unknown orientation, an instance that is not in the netlist or is listed twic
 orientation that the row cannot take and two instances that overlap. We read the table after the floorplan rather
 than through `FOOTPRINT_TCL`, because that hook makes the platform skip pin placement and load its pad cells.
 
-Both rows list the same cells from site 18 to site 190, left to right. The flipped row turns each R0 cell of the
+Both rows list the same cells from site 6 to site 202, left to right. The flipped row turns each R0 cell of the
 unflipped row into MX and each MY cell into R180, and its names end in `_f` instead of `_u`.
 
 | Instance | Cell | Row 12, unflipped | Row 13, flipped |
 |---|---|---|---|
+| `domino_u1` | `lipipe_domor4_1` | R0 | MX |
 | `doe_u1` | `lipipe_doenor4_1` | R0 | MX |
 | `bias_u1` | `lipipe_bias` | R0 | MX |
 | `delay_u1`, `delay_u2` | `lipipe_cdly` | R0 | MX |
@@ -73,6 +75,7 @@ unflipped row into MX and each MY cell into R180, and its names end in `_f` inst
 | `buf_u` | `sg13g2_buf_1` | MY | R180 |
 | `bias_u2` | `lipipe_bias` | MY | R180 |
 | `tie_u` | `sg13g2_tielo` | R0 | MX |
+| `domino_u2` | `lipipe_domor4_1` | MY | R180 |
 
 So the delay cells meet left edge to right edge, right edge to right edge and left edge to left edge. `bias_u1` drives
 the three delay cells that abut it and `delay_u4`, which stands two cells away. `bias_u2` drives the abutting pair
@@ -119,32 +122,32 @@ cross the table rows at x = 36.16, 73.96 and 111.76 um, and their via stacks lan
 
 ## Results of the run on commit af1a496
 
-The run was `make block JOBS=3`, which printed `place and route: 244 s`. Most of that time is the router's pin
-access, which took 1 min 21 s in global routing and as long again in detailed routing. The flow placed the line's
-cells in R0 and MX only, and three of its delay cells abutted in a flipped row and two in an unflipped one.
+The run was `make block JOBS=4`, which printed `place and route: 213 s`. The flow placed the line's cells in R0
+and MX only, and its delay cells abutted in four pairs, two in flipped rows and two in unflipped ones.
 
 | Cell | R0 | MY | MX | R180 |
 |---|---|---|---|---|
-| `lipipe_bias` | `bias`, `bias_u1` | `bias_u2` | `bias_f1` | `bias_f2` |
-| `lipipe_cdly` | `delay_2`, `_4`, `_6`, `_7`, `_9`, `delay_u1`, `_u2`, `_u6` | `delay_u3`, `_u4`, `_u5` | `delay_1`, `_3`, `_5`, `_8`, `_10`, `delay_f1`, `_f2`, `_f6` | `delay_f3`, `_f4`, `_f5` |
+| `lipipe_bias` | `bias_u1` | `bias_u2` | `bias`, `bias_f1` | `bias_f2` |
+| `lipipe_cdly` | `delay_2`, `_4`, `_5`, `_7`, `_10`, `delay_u1`, `_u2`, `_u6` | `delay_u3`, `_u4`, `_u5` | `delay_1`, `_3`, `_6`, `_8`, `_9`, `delay_f1`, `_f2`, `_f6` | `delay_f3`, `_f4`, `_f5` |
 | `lipipe_doenor2_1` | `doe_u3` | `doe_u2` | `doe_f3` | `doe_f2` |
 | `lipipe_doenor4_1` | `doe_u1` | `doe_u4` | `doe_f1` | `doe_f4` |
+| `lipipe_domor4_1` | `domino_u1` | `domino_u2` | `domino_f1` | `domino_f2` |
 
 | Figure | Value |
 |---|---|
-| violations after the last detailed-route iteration | 0 (3, then 1, then 0) |
+| violations after the last detailed-route iteration | 0 (14, then 1, then 0) |
 | DRT-0085 or DRT-0087 in the route log | none |
-| lipipe instances and their signal pins | 35 and 146 |
+| lipipe instances and their signal pins | 39 and 170 |
 | lipipe signal pins without an access point | 0 |
-| access points on those pins | 1650 |
-| pins without an access point in the router's own count (`#stdCellPinNoAp`) | 0 of 156 |
+| access points on those pins | 2064 |
+| pins without an access point in the router's own count (`#stdCellPinNoAp`) | 0 of 180 |
 | `signoff run signoff/lipipe.toml --only routed` | PASS, 6 of 6 items, LVS 1809 devices match, KLayout DRC no violation |
 
 The router found these access points on each pin. Where instances of one orientation differ, the range is given.
 
 | Cell | Pin | R0 | MY | MX | R180 |
 |---|---|---|---|---|---|
-| `lipipe_bias` | VBN, VBP | 12 to 13 | 12 | 13 | 12 |
+| `lipipe_bias` | VBN, VBP | 13 | 12 | 13 | 12 |
 | `lipipe_cdly` | CLK | 4 | 4 | 4 | 4 |
 | `lipipe_cdly` | VBN, VBP | 13 to 14 | 13 to 14 | 13 to 14 | 13 to 14 |
 | `lipipe_cdly` | CLKD | 6 | 6 | 6 | 6 |
@@ -159,6 +162,11 @@ The router found these access points on each pin. Where instances of one orienta
 | `lipipe_doenor4_1` | CLK | 8 | 8 | 8 | 8 |
 | `lipipe_doenor4_1` | CLKD | 5 | 5 | 5 | 5 |
 | `lipipe_doenor4_1` | Y | 6 | 6 | 6 | 6 |
+| `lipipe_domor4_1` | A | 23 | 23 | 23 | 23 |
+| `lipipe_domor4_1` | B, C | 26 | 26 | 26 | 26 |
+| `lipipe_domor4_1` | D | 20 | 20 | 20 | 20 |
+| `lipipe_domor4_1` | CLK | 3 | 3 | 3 | 3 |
+| `lipipe_domor4_1` | X | 5 | 5 | 5 | 5 |
 
 ## Warnings in the logs
 
