@@ -55,22 +55,25 @@ $(VERILOG): $(LIB)
 	$(PYTHON) -m lipipe verilog build/verilog --lib build/lib
 	touch $@
 
-# comparison with the kit's NOR4
-# The kit cell is extracted and characterised beside our cells by the same code. The committed
-# table in doc/results comes from a named run; CI writes its own under build/results.
+# comparison with the kit's NOR4 and OR4
+# The kit cells are extracted and characterised beside our cells by the same code. The committed
+# tables in doc/results come from a named run; CI writes its own under build/results.
 REFERENCE := build/reference/.done
-COMPARISON := build/results/doe_nor4_comparison.rst
+COMPARISON := build/results/.done
+REFERENCE_BENCHES := benches/energy_nor4.sp benches/energy_or4.sp
 
 compare: $(COMPARISON)
 
-$(REFERENCE): $(EXTRACTED) $(LIB)
+$(REFERENCE): $(EXTRACTED) $(LIB) $(REFERENCE_BENCHES)
 	signoff extract -j $(JOBS) --out build/reference/signoff --to build/reference/extracted $(CONFIG) \
-		lipipe_bias lipipe_cdly lipipe_doenor4_1 sg13g2_nor4_1
+		lipipe_bias lipipe_cdly lipipe_doenor4_1 lipipe_domor4_1 sg13g2_nor4_1 sg13g2_or4_1
 	$(PYTHON) -m lipipe.characterise.reference -j $(JOBS)
 	touch $@
 
+# one document a pair, build/results/NAME_comparison.rst
 $(COMPARISON): $(REFERENCE)
-	$(PYTHON) -m lipipe.compare --doe-lib build/lib --out $@
+	$(PYTHON) -m lipipe.compare --lib build/lib --out build/results
+	touch $@
 
 # The committed views are refreshed only here, so that the sign-off can
 # compare them with what a clean build writes under build/.
