@@ -27,8 +27,11 @@ Findings
      - Serious
      - The bench holds all four inputs at a DC noise level of 0.2 V. Without the keeper X then crosses 10% of VDD
        after about 115 ns at ``ss``.
-     - The ``keeper_hold`` row at ``tt`` and ``ss`` on the extracted OR4, and the keeper-removed fault. Both come
-       with step 3.
+     - Fixed with the Domino OR4 (step 3). The ``keeper_hold`` row runs ``benches/keeper_hold.sp`` on the extracted
+       ``lipipe_domor4_1`` at ``tt``, ``ss`` and ``ff``, and the ``keeper_removed`` fault of ``signoff/lipipe.toml``
+       draws the cell again without its keeper and requires the row to fail. In ``signoff run --only faults`` the
+       row then read 1.08 to 1.28 V on X at the three corners. Without the keeper X crossed 10% of VDD 117.6 ns
+       after CLK rose at ``ss`` (``doc/plots/keeper_hold.py``).
    * - R2
      - The planned CI steps added up to exactly 60 minutes on 2 cores. A full sweep of about 300 chain runs takes
        about 31 minutes on 2 cores, and as spec rows the chain and sweep benches would have run a second time inside
@@ -91,7 +94,7 @@ Findings
      - Minor
      - The locked corners are ``tt`` and ``ss``, so the noise stress of R1 sizes the keeper. Our own configuration
        has since added ``ff``, and finding D6 runs the DOE keeper there at 125 C.
-     - The ``keeper_hold`` row of R1, and the ``doe_keeper_hold`` rows at ``ff`` of D6.
+     - The ``keeper_hold`` row of R1, and the ``doe_keeper_hold`` and ``keeper_hold_hot`` rows at ``ff`` of D6.
 
 
 Second review
@@ -243,7 +246,8 @@ brings its test.
      - The keeper hold rows also run at ``ff`` with 125 C.
      - Fixed with the fast corner (step 2). The ``doe_keeper_hold`` rows of both gates run at 25 and 125 C on
        ``tt``, ``ss`` and ``ff``. At ``ff`` and 125 C the NOR4's NOD drooped 50.6 mV and the NOR2's 25.5 mV,
-       against the 0.12 V bound.
+       against the 0.12 V bound. The Domino OR4's ``keeper_hold_hot`` row bounds X at ``ff`` and 125 C, where its
+       NOD drooped 51.1 mV and X stayed below 5.1 mV.
 
 
 Review of the DOE gates

@@ -20,7 +20,8 @@ make test
 `make` creates a Python environment in `.venv`, installs lipipe with its pinned dependencies, and builds the layouts,
 LEF abstracts and extracted netlists under `build/`. It then characterises the extracted cells into one Liberty file
 a corner, writes the Verilog models with delays and timing checks from those files, compares the DOE NOR4 with the
-kit's `sg13g2_nor4_1` (`make compare`, into `build/results/`), and places and routes the block in `block/`.
+kit's `sg13g2_nor4_1` and the Domino OR4 with the kit's `sg13g2_or4_1` (`make compare`, into `build/results/`), and
+places and routes the block in `block/`.
 `make test` runs the test suite and then the sign-off. CI runs the same two commands through `.ci/run`, which also
 installs missing tools from Debian and prints the time of every step. The Liberty files cover the corners `tt`,
 `ss` and `ff` of `signoff/lipipe.toml`.
@@ -38,10 +39,12 @@ run again after the cells or the bench change.
 | `lipipe_cdly` | CLKD follows CLK after the starved delay | 12 sites, 5.76 um | `doc/datasheets/lipipe_cdly.rst` |
 | `lipipe_doenor2_1` | DOE NOR2, Y = !(A \| B) while CLK and CLKD are high | 17 sites, 8.16 um | `doc/datasheets/lipipe_doenor2_1.rst` |
 | `lipipe_doenor4_1` | DOE NOR4, Y = !(A \| B \| C \| D) likewise | 17 sites, 8.16 um | `doc/datasheets/lipipe_doenor4_1.rst` |
+| `lipipe_domor4_1` | Domino OR4, X = A \| B \| C \| D while CLK is high, 0 in precharge | 12 sites, 5.76 um | `doc/datasheets/lipipe_domor4_1.rst` |
 
-Every cell is 3.78 um high and abuts the kit's `sg13g2_stdcell` rows. The rest of the central set (the Domino OR4,
-the entry and exit latches and the demonstrator block) and the later cells are listed in `signoff/pending` until
-they are built.
+Every cell is 3.78 um high and abuts the kit's `sg13g2_stdcell` rows. The Domino OR4 is the reference that shows
+why a two-phase Domino chain stops, and it is compared with the kit's `sg13g2_or4_1` in
+`doc/results/domor4_comparison.rst`. The rest of the central set (the entry and exit latches and the demonstrator
+block) and the later cells are listed in `signoff/pending` until they are built.
 
 ## Tools the project needs
 
