@@ -185,7 +185,7 @@ below VDD. The locked row ``keeper_hold`` bounds X at 0.12 V at each corner's ow
 
 KPDN is the keeper's W/L over that of the pull-down path, the footer in series with the four inputs in parallel, at
 the minimum length (nanopipeline thesis, section 2.2.1). ``benches/doe_kpdn.py --gates or4`` reads it from the CDL
-and printed ``or4_kpdn = 0.03953``. By hand, the path is 1 / (1 / 1.48 + 1 / 2.96) = 0.987 µm wide, so its W/L is
+and printed ``or4_kpdn = 0.03953``. From the sizes, the path is 1 / (1 / 1.48 + 1 / 2.96) = 0.987 µm wide, so its W/L is
 7.59, and the keeper's 0.30 / 1.0 gives 0.30 / 7.59 = 0.0395. That is the DOE NOR4's figure, since the two gates
 share the sizes.
 
@@ -310,7 +310,7 @@ in 93effca. Each ngspice run had one thread.
 * Liberty. ``make lib JOBS=5`` wrote the Liberty files that commit 4bfcd82 holds in ``lib/``, and printed
   ``characterisation: 669 s`` for the whole library. The timing table reads them at the middle of the grid.
 
-* Keeper hold. ``signoff sim signoff/lipipe.toml hold --out /tmp/domino_sheet/hold --samples 0 -j 3`` ran the bench
+* Keeper hold. ``signoff sim signoff/lipipe.toml hold --out <run folder> --samples 0 -j 3`` ran the bench
   on the cell it extracted, whose netlist was the same file, at the three corners and at 25 and 125 C. The ngspice
   log of each run gives each measure's time, which gave the times of the highest X and of the lowest NOD.
 * KPDN. ``.venv/bin/python benches/doe_kpdn.py --gates or4`` printed ``or4_kpdn = 0.03953``. The ``doe_hold``
@@ -319,7 +319,7 @@ in 93effca. Each ngspice run had one thread.
   committed as 40440d2.
 * Fault. The same sign-off run planted ``tests/faults/keeper_removed.patch`` in a copy, drew the cell again and
   found ``keeper_hold`` failing with X at 1.200 V at ``tt``, 1.080 V at ``ss`` and 1.284 V at ``ff``.
-* Waveform. ``.venv/bin/python doc/plots/keeper_hold.py --run /tmp/domino_sheet/plot`` drew the plot at ``ss``
+* Waveform. ``.venv/bin/python doc/plots/keeper_hold.py --run <run folder>`` drew the plot at ``ss``
   with 125 C, the script's default. The same script with ``--corner`` and ``--temp`` at the other six points gave
   the crossing times. At ``ss`` 25 C it stopped with the message that X stayed below 10% of VDD, peaking at
   3.0 mV. The levels of X after 10 ns and of NOD's step, lowest point and end were read from the waves that these
