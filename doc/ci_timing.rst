@@ -278,8 +278,60 @@ until the latest data edge of its bracket has ended. Place and route grew by 162
 35 lipipe instances of ``pin_access`` (``block/README.md``). Inside ``signoff run`` the longest checks were spec
 (511 s), arcs (251 s), logic (98 s), abutment (66 s) and routed (66 s), sharing the two cores.
 
+Seventh run, with the Domino OR4
+--------------------------------
+
+Commit ``ab7d6ba`` was run in the same way. It adds ``lipipe_domor4_1`` with its characterisation, the keeper hold
+bench and the keeper-removed fault, its comparison with ``sg13g2_or4_1`` in the same reference run as the NOR4's,
+and two Domino OR4 in each table row of ``pin_access``. The commit after it changes only the datasheet. For the first
+22 minutes of the run, a second clean clone of the same commit ran ``.ci/run`` on the other six cores of the
+machine, so the characterisation and comparison lines may read a little long. The run ended in ``SIGNOFF OPEN``
+with exit 0.
+
+.. list-table:: Steps of ``.ci/run``
+   :header-rows: 1
+
+   * - Step
+     - Planned on 2 cores
+     - Measured (s)
+   * - tools (checks only, nothing was missing)
+     -
+     - 0
+   * - install Python packages into ``.venv``
+     - 2 min
+     - 54
+   * - cells: layouts, LEF and ``signoff extract`` of five cells
+     - 3 min (with extraction)
+     - 12
+   * - characterisation at ``ff``, ``tt`` and ``ss``, with the Verilog models
+     - 7 min
+     - 1527
+   * - comparison with ``sg13g2_nor4_1`` and ``sg13g2_or4_1``
+     -
+     - 219
+   * - place and route of the block
+     - 6 min
+     - 301
+   * - pytest, 894 tests
+     - 2 min
+     - 186
+   * - ``signoff run``
+     - 25 min (with the block)
+     - 704
+   * - sum of the steps
+     - 45 min
+     - 3003
+
+The whole run took 50 minutes, 5 minutes over the plan's 45, and the demonstrator block and the chain bench are
+still to come. Characterisation grew by 211 s. Read from the times of the run's job folders, the searches for the setups and
+holds of the DOE gates' first input took 53% of its job time, and the Domino OR4 13%. The comparison doubled with the second
+kit cell. Inside ``signoff run`` the longest checks were spec (689 s), arcs (351 s), logic (145 s), abutment (99 s)
+and routed (91 s), sharing the two cores. The keeper-removed fault took 12 s, because it simulates only the
+``keeper_hold`` row on a copy whose cell is drawn again.
+
 Not yet in the run
 ------------------
 
-The Domino gate, the latches, the chain bench and the chain faults come with later steps of the build order. The
-block will grow into the demonstrator, so the place and route and routed lines will grow too.
+The latches, the chain bench and the chain faults come with later steps of the build order. The block will grow
+into the demonstrator, so the place and route and routed lines will grow too, and the budget has to be found for
+them.
