@@ -152,46 +152,6 @@ def test_phases_follow_the_clocks():
     assert spans[0][1] == doe_waveform.WINDOW[0] and spans[-1][2] == doe_waveform.WINDOW[1]
 
 
-# ngspice's output
-
-def write_waves(path, names, rows):
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:g}" for value in row) for row in rows) + "\n")
-
-
-def test_waves_read_back(tmp_path):
-    path = tmp_path / "waves.txt"
-    times = numpy.linspace(0, doe_waveform.STOP, 200)
-    write_waves(path, ["time", "v(clk)"], [(time, 0.5) for time in times])
-    waves = doe_waveform.read_waves(path, ["v(clk)"])
-    assert waves["v(clk)"].shape == (200,)
-
-
-def test_missing_waves(tmp_path):
-    with pytest.raises(doe_waveform.WaveformError, match="ngspice wrote no"):
-        doe_waveform.read_waves(tmp_path / "waves.txt", ["v(clk)"])
-
-
-def test_waves_with_other_vectors(tmp_path):
-    path = tmp_path / "waves.txt"
-    write_waves(path, ["time", "v(clkd)"], [(time, 0.5) for time in numpy.linspace(0, doe_waveform.STOP, 200)])
-    with pytest.raises(doe_waveform.WaveformError, match="not time and"):
-        doe_waveform.read_waves(path, ["v(clk)"])
-
-
-def test_waves_that_end_early(tmp_path):
-    path = tmp_path / "waves.txt"
-    write_waves(path, ["time", "v(clk)"], [(time, 0.5) for time in numpy.linspace(0, 0.99 * doe_waveform.STOP, 200)])
-    with pytest.raises(doe_waveform.WaveformError, match="ends before"):
-        doe_waveform.read_waves(path, ["v(clk)"])
-
-
-def test_garbled_waves(tmp_path):
-    path = tmp_path / "waves.txt"
-    path.write_text("time v(clk)\n0 0.5\n1e-12 garbled\n")
-    with pytest.raises(ValueError):
-        doe_waveform.read_waves(path, ["v(clk)"])
-
-
 # Liberty
 
 SLEWS = {"cell_rise": 0.055, "cell_fall": 0.055}

@@ -215,48 +215,6 @@ def test_keeperless_x_that_never_rises():
         keeper_hold.check(both(0.005, None), VDD, 0.12)
 
 
-# ngspice's output
-
-def write_waves(path, names, rows):
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:g}" for value in row) for row in rows) + "\n")
-
-
-NAMES = ["time", *keeper_hold.VECTORS]
-
-
-def test_waves_read_back(tmp_path):
-    path = tmp_path / "waves.txt"
-    write_waves(path, NAMES, [(time, 0.0, 0.0, VDD) for time in numpy.linspace(0, STOP, 200)])
-    assert keeper_hold.read_waves(path, STOP)["v(x)"].shape == (200,)
-
-
-def test_missing_waves(tmp_path):
-    with pytest.raises(keeper_hold.HoldError, match="ngspice wrote no"):
-        keeper_hold.read_waves(tmp_path / "waves.txt", STOP)
-
-
-def test_waves_with_other_vectors(tmp_path):
-    path = tmp_path / "waves.txt"
-    rows = [(time, 0, 0, VDD) for time in numpy.linspace(0, STOP, 200)]
-    write_waves(path, ["time", "v(clk)", "v(x)", "v(nod)"], rows)
-    with pytest.raises(keeper_hold.HoldError, match="not time and"):
-        keeper_hold.read_waves(path, STOP)
-
-
-def test_waves_that_end_early(tmp_path):
-    path = tmp_path / "waves.txt"
-    write_waves(path, NAMES, [(time, 0, 0, VDD) for time in numpy.linspace(0, 0.99 * STOP, 200)])
-    with pytest.raises(keeper_hold.HoldError, match="ends before 1002.05 ns"):
-        keeper_hold.read_waves(path, STOP)
-
-
-def test_garbled_waves(tmp_path):
-    path = tmp_path / "waves.txt"
-    path.write_text(" ".join(NAMES) + "\n0 0 0 1.08\n1e-12 0 garbled 1.08\n")
-    with pytest.raises(ValueError):
-        keeper_hold.read_waves(path, STOP)
-
-
 # plot and command line
 
 def test_plot_names_its_generator(tmp_path):

@@ -17,6 +17,7 @@ from lipipe import kit
 from lipipe.characterise import liberty, ngspice
 from lipipe.characterise.corners import read_corners
 from lipipe.characterise.deck import header, number
+from lipipe.plots import PlotError, write_svg
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -79,19 +80,6 @@ def build_deck(corner, netlists):
               f"tran 1e-12 {number(STOP)} 0 {number(MAX_STEP)}",
               f"wrdata waves.txt {' '.join(vectors)}", ".endc", ".end", ""]
     return "\n".join(lines), vectors
-
-
-def read_waves(path, vectors):
-    if not path.is_file():
-        raise WaveformError(f"ngspice wrote no {path}")
-    with path.open() as stream:
-        names = stream.readline().split()
-        data = numpy.loadtxt(stream)
-    if names != ["time", *vectors]:
-        raise WaveformError(f"{path} holds {names}, not time and {vectors}")
-    if data.ndim != 2 or data.shape[0] < 100 or data[-1, 0] < STOP * 0.999:
-        raise WaveformError(f"{path} ends before {STOP * 1e9:g} ns")
-    return {name: data[:, column] for column, name in enumerate(names)}
 
 
 # crossings and phases
@@ -242,13 +230,7 @@ def draw(waves, suffix, cell, corner, output, comment):
     axes[-1].set_xlabel(f"time (ns), {cell} extracted, {corner.name}, 400 MHz, 11 fF on Y; A high, low, high")
     figure.text(0.01, 0.5, "V", rotation=90, va="center")
     figure.subplots_adjust(left=0.1, right=0.98, top=0.93, bottom=0.1, hspace=0.25)
-    figure.savefig(output, format="svg", metadata={"Date": None, "Creator": None})
-    pyplot.close(figure)
-
-    text = output.read_text().splitlines(keepends=True)
-    if not text or not text[0].startswith("<?xml"):
-        raise WaveformError(f"{output} does not start with an XML declaration")
-    output.write_text(text[0] + f"<!-- {comment} -->\n" + "".join(text[1:]))
+    write_svg(figure, output, comment)
 
 
 def inputs_comment(corner, netlists):
@@ -281,7 +263,7 @@ def main(argv=None):
     # simulation
     deck, vectors = build_deck(corner, netlists)
     ngspice.run(deck, options.run, "waveform")
-    waves = read_waves(options.run / "waves.txt", vectors)
+    waves = ngspice.read_wrdata(options.run / "waves.txt", vectors, STOP)
 
     # one plot and one line of figures a gate
     comment = inputs_comment(corner, netlists)
@@ -311,5 +293,5 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (WaveformError, ngspice.NgspiceError, liberty.LibertyError, kit.KitError) as error:
+    except (WaveformError, ngspice.NgspiceError, liberty.LibertyError, kit.KitError, PlotError) as error:
         sys.exit(f"doe_waveform: {error}")

@@ -18,6 +18,7 @@ from lipipe import kit
 from lipipe.characterise import ngspice
 from lipipe.characterise.corners import LIMITS, Corner, read_corners, shown
 from lipipe.characterise.deck import header, number
+from lipipe.plots import PlotError, write_svg
 from lipipe.schematic import SchematicError, read_subcircuit, spice_number
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -124,19 +125,6 @@ def build_deck(corner, netlist, body, transient):
     return "\n".join(lines)
 
 
-def read_waves(path, stop):
-    if not path.is_file():
-        raise HoldError(f"ngspice wrote no {path}")
-    with path.open() as stream:
-        names = stream.readline().split()
-        data = numpy.loadtxt(stream)
-    if names != ["time", *VECTORS]:
-        raise HoldError(f"{path} holds {names}, not time and {VECTORS}")
-    if data.ndim != 2 or data.shape[0] < 100 or data[-1, 0] < stop * 0.999:
-        raise HoldError(f"{path} ends before {stop * 1e9:g} ns")
-    return {name: data[:, column] for column, name in enumerate(names)}
-
-
 # figures
 
 def first_rise(time, values, level):
@@ -217,13 +205,7 @@ def draw(waves, corner, keeperless, output, comment):
                        f"CLK high from 2 ns, inputs at 0.2 V, 10 fF on X")
     figure.text(0.01, 0.5, "V", rotation=90, va="center")
     figure.subplots_adjust(left=0.1, right=0.98, top=0.97, bottom=0.13, hspace=0.2)
-    figure.savefig(output, format="svg", metadata={"Date": None, "Creator": None})
-    pyplot.close(figure)
-
-    text = output.read_text().splitlines(keepends=True)
-    if not text or not text[0].startswith("<?xml"):
-        raise HoldError(f"{output} does not start with an XML declaration")
-    output.write_text(text[0] + f"<!-- {comment} -->\n" + "".join(text[1:]))
+    write_svg(figure, output, comment)
 
 
 def inputs_comment(corner, netlist):
@@ -266,7 +248,7 @@ def main(argv=None):
     waves, figures = {}, {}
     for (run, _, _), path in zip(RUNS, (netlist, copy)):
         ngspice.run(build_deck(corner, path, body, transient), options.run / run, "hold")
-        waves[run] = read_waves(options.run / run / "waves.txt", stop)
+        waves[run] = ngspice.read_wrdata(options.run / run / "waves.txt", VECTORS, stop)
         figures[run] = hold_figures(waves[run], corner.vdd)
     check(figures, corner.vdd, limit)
 
@@ -287,5 +269,5 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (HoldError, ngspice.NgspiceError, kit.KitError, SchematicError) as error:
+    except (HoldError, ngspice.NgspiceError, kit.KitError, SchematicError, PlotError) as error:
         sys.exit(f"keeper_hold: {error}")

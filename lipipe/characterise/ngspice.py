@@ -53,3 +53,24 @@ def run(deck, folder, name="run"):
         shown = "\n".join(messages[:10]) or "\n".join(text.splitlines()[-10:])
         raise NgspiceError(f"ngspice exited with {result.returncode} on {deck_path}:\n{shown}")
     return log_path
+
+
+def read_wrdata(path, vectors, stop):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name. The file must hold
+    time and exactly the vectors asked for, and reach stop."""
+    import numpy
+
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise NgspiceError(f"ngspice wrote no {path}")
+    with path.open() as stream:
+        names = stream.readline().split()
+        try:
+            data = numpy.loadtxt(stream, ndmin=2)
+        except ValueError as error:
+            raise NgspiceError(f"{path} is garbled: {error}") from None
+    if names != ["time", *vectors]:
+        raise NgspiceError(f"{path} holds {names}, not time and {list(vectors)}")
+    if data.shape[0] < 100 or data.shape[1] != len(names) or data[-1, 0] < stop * 0.999:
+        raise NgspiceError(f"{path} ends before {stop * 1e9:g} ns")
+    return {name: data[:, column] for column, name in enumerate(names)}
